@@ -1,0 +1,59 @@
+CELLS   := ws_bias ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp
+CONFIGS := signoff/whiteslope.toml
+RTL     := rtl/ws_gray_counter.sv rtl/ws_sync.sv rtl/ws_seq.sv rtl/ws_ctrl.sv
+PYTHON  ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist rtl setup pytest logic signoff test clean
+
+all: netlist rtl
+	signoff sim signoff/whiteslope.toml top --corner tt
+
+# SET-UP
+setup: build/.python-ok
+
+build/.python-ok:
+	@mkdir -p build
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	touch $@
+
+# SCHEMATICS TO NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -q -x -n -s -r --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist $<
+	@test -s $@
+
+# LOGIC FOR CO-SIMULATION
+rtl: build/rtl/ws_ctrl_cosim.vvp
+
+build/rtl/ws_ctrl_cosim.vvp: $(RTL) tb/ws_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ws_ctrl_cosim $(RTL) tb/ws_ctrl_cosim.sv
+
+# TESTS
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+logic: build/rtl/ws_ctrl_tb.vvp
+	vvp -n $< | tee build/rtl/ws_ctrl_tb.log
+	@grep -q '^failures = 0$$' build/rtl/ws_ctrl_tb.log
+
+build/rtl/ws_ctrl_tb.vvp: $(RTL) tb/ws_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ws_ctrl_tb $(RTL) tb/ws_ctrl_tb.sv
+
+signoff: netlist rtl setup
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest logic signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

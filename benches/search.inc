@@ -1,0 +1,70 @@
+* Lock search: a few single ramps at preset VCTRL, then interpolation
+
+.control
+set num_threads=1
+
+op
+let tclk = v(time_clock)
+let t_ramp_on = v(time_ramp)
+let t_quarter = t_ramp_on + 1024 * tclk
+let t_half = t_ramp_on + 2048 * tclk
+let t_hold_end = v(time_hold)
+let t_frame = v(time_frame)
+set tclk = "$&tclk"
+set t_ramp_on = "$&t_ramp_on"
+set t_quarter = "$&t_quarter"
+set t_half = "$&t_half"
+set t_hold_end = "$&t_hold_end"
+set t_frame = "$&t_frame"
+let t_search = t_hold_end + tclk
+set t_search = "$&t_search"
+let guess = v(vdda) - 1.2
+set guess0 = "$&guess"
+
+* FIRST GUESS
+* The drop over the second quarter of the ramp, times four, stands for the whole drop, so
+* that a ramp that crashes into the rail still gives a usable slope.
+alterparam vic = $guess0
+reset
+tran 5n $t_search 0 20n
+meas tran quarter find v(ramp) at=$t_quarter
+meas tran half find v(ramp) at=$t_half
+meas tran top find v(ramp) at=$t_ramp_on
+let target = top - 0.4
+let drop0 = 4 * (quarter - half)
+let direction = drop0 > target
+let guess1 = $guess0 + 0.05 * (2 * direction - 1)
+set target = "$&target"
+set drop0 = "$&drop0"
+set guess1 = "$&guess1"
+
+* SECOND GUESS
+alterparam vic = $guess1
+reset
+tran 5n $t_search 0 20n
+meas tran quarter find v(ramp) at=$t_quarter
+meas tran half find v(ramp) at=$t_half
+let drop1 = 4 * (quarter - half)
+let slope = (ln(drop1) - ln($drop0)) / ($guess1 - $guess0)
+let guess2 = $guess1 + (ln($target) - ln(drop1)) / slope
+let limit = 0.3
+if guess2 > $guess1 + limit
+  let guess2 = $guess1 + limit
+end
+if guess2 < $guess1 - limit
+  let guess2 = $guess1 - limit
+end
+set slope = "$&slope"
+set guess2 = "$&guess2"
+
+* THIRD GUESS, FROM THE RAMP END ITSELF
+alterparam vic = $guess2
+reset
+tran 5n $t_search 0 20n
+meas tran bottom find v(ramp) at=$t_hold_end
+let slope_d = -($slope) * $target
+let guess3 = $guess2 + (0.4 - bottom) / slope_d
+set slope_d = "$&slope_d"
+set vic_lock = "$&guess3"
+echo "search: VCTRL $guess0 $guess1 $guess2 $vic_lock, D $slope_d"
+.endc

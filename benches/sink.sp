@@ -1,0 +1,92 @@
+ws_sink block bench: bias, V-to-I and sink output against the ramp voltage
+
+* SUPPLIES
+* The bias cell has a supply of its own so that i(VDDB) is its current alone.
+VDDA VDDA 0 {vdd}
+VDDB VDDB 0 {vdd}
+VREF VREF 0 {vdd}
+
+* BIAS
+IBIAS VREF IBIAS 1u
+RBIAS VREF IBIAS 100Meg
+xbias VDDB 0 IBIAS VBN VBP VBC VPARK ws_bias
+
+* V-TO-I AND SINK
+* VCG sits on VBC, as while the ramp runs.
+VC VCS 0 0.6
+RC VCS VCTRL 10k
+xvi VDDA VCTRL IIN ws_vi
+xsink 0 IIN RAMP VBC VBC ws_sink
+
+* RAMP NODE
+VR RAMPS 0 dc 0.9 ac 1
+RR RAMPS RAMP 100
+xcout RAMP 0 ws_cout
+
+* LOAD SETTING, READ BY THE CONTROL BLOCK
+VLOAD LOAD 0 {load}
+RLOAD LOAD 0 1Meg
+
+.control
+set num_threads=1
+
+* VCTRL FOR I_R = 1.8 uA x LOAD AT 0.9 V
+dc VC 0 1.4 2m
+let isink = -i(VR)
+let target = 1.8e-6 * v(load)[0]
+meas dc vlock find v(vctrl) when isink=target
+alter VC dc = $&vlock
+op
+set i09 = "$&i(VR)"
+let i_ua = -i(VR) * 1e6
+set i_ua = "$&i_ua"
+set vctrl_v = "$&v(vctrl)"
+set vpark = "$&v(vpark)"
+set vbn = "$&v(vbn)"
+set vbp = "$&v(vbp)"
+set vbc = "$&v(vbc)"
+set vds_main = "$&v(xsink.xout)"
+let ibias_ua = -i(VDDB) * 1e6
+set ibias_ua = "$&ibias_ua"
+let ivi_ua = -i(VDDA) * 1e6
+set ivi_ua = "$&ivi_ua"
+
+* OUTPUT SWEEP
+* Swept on to 0.1 V so that the knee is found even when it lies below 0.4 V.
+dc VR 1.4 0.1 -5m
+let isink = -i(VR)
+let floor = -0.99 * $i09
+meas dc headroom find v(ramp) when isink=floor cross=1
+set headroom = "$&headroom"
+
+* OUTPUT RESISTANCE, SMALL SIGNAL
+* The real part of the admittance leaves out C_O, which is 8 GOhm at 1 Hz.
+set rout_min = 1e18
+set vramp = 1.35
+repeat 37
+  alter VR dc = $vramp
+  ac lin 1 1 1
+  let rout = 1 / real(-i(VR) / v(ramp))
+  if rout < $rout_min
+    set rout_min = "$&rout"
+  end
+  let vnext = $vramp - 0.025
+  set vramp = "$&vnext"
+end
+let rout_gohm = $rout_min / 1e9
+set rout_gohm = "$&rout_gohm"
+
+echo "sink_rout_gohm = $rout_gohm"
+echo "sink_current_ua = $i_ua"
+echo "vctrl_lock_v = $vctrl_v"
+echo "vpark_v = $vpark"
+echo "sink_headroom_v = $headroom"
+echo "bias_supply_ua = $ibias_ua"
+echo "vi_current_ua = $ivi_ua"
+echo "vbn_v = $vbn"
+echo "vbp_v = $vbp"
+echo "vbc_v = $vbc"
+echo "sink_main_vds_v = $vds_main"
+.endc
+
+.end

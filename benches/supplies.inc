@@ -1,0 +1,31 @@
+* FRAME TIMING (clocks of 180 MHz)
+.param tclk = 5.5556n
+.param n_rst = 256 n_gap = 4 n_ramp = 4096 n_hold = 8 n_cal = 32
+.param t_ramp_on = {(n_rst + n_gap) * tclk}
+.param t_ramp_off = {(n_rst + n_gap + n_ramp) * tclk}
+.param t_smp_on = {(n_rst + 2 * n_gap + n_ramp) * tclk}
+.param t_cal_on = {(n_rst + 2 * n_gap + n_ramp + n_hold) * tclk}
+.param t_frame = {(n_rst + 3 * n_gap + n_ramp + n_hold + n_cal) * tclk}
+.param t_edge = 200p
+
+* SUPPLIES AND REFERENCES
+vdda vdda_source 0 {vdd}
+rdda vdda_source VDDA 0.5
+cdda VDDA 0 1n
+vtop_source vtop_supply 0 1.4
+rtop vtop_supply VTOP 20
+ctop VTOP 0 2n
+vtgt_source vtgt_supply 0 0.4
+rtgt vtgt_supply VTGT 1k
+ctgt VTGT 0 100p
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply IBIAS 1u
+rbias bias_supply IBIAS 100meg
+
+* TIMING READ BY THE CONTROL BLOCKS
+* Idle sources whose voltages carry the frame times, so that the times are set once.
+vtime_clock time_clock 0 {tclk}
+vtime_frame time_frame 0 {t_frame}
+vtime_ramp time_ramp 0 {t_start + t_ramp_on}
+vtime_hold time_hold 0 {t_start + t_cal_on - tclk}
+vtime_cal time_cal 0 {n_cal * tclk}

@@ -1,0 +1,78 @@
+"""Whole-circuit bench: lock search with bench phases, then the circuit with its logic."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def deck_text(source, header, netlist, extra=""):
+    """The bench deck with the corner's models and cells, and $ROOT resolved."""
+    lines = (ROOT / source).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = "\n".join(lines[1:])
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{extra}{body}\n"
+
+
+def run_deck(name, text, folder):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    output = log.read_text()
+    if result.returncode != 0:
+        raise RuntimeError(f"{deck} failed with exit code {result.returncode}, see {log}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise RuntimeError(f"{log}: cannot read {line.strip()!r}") from error
+    return figures, output
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # LOCK SEARCH
+    search, _ = run_deck("top_search", deck_text("benches/top_search.sp", header, netlist),
+                         folder)
+    if "vctrl_search" not in search:
+        raise RuntimeError("lock search printed no vctrl_search")
+    print(f"vctrl_search = {search['vctrl_search']:.6f}")
+
+    # WHOLE CIRCUIT WITH ITS LOGIC
+    start = f".param vic = {search['vctrl_search']:.6f}\n"
+    figures, output = run_deck("top", deck_text("benches/top.sp", header, netlist, start),
+                               folder)
+    for line in output.splitlines():
+        if line.startswith("bottom error,"):
+            print(line)
+    for name in ("bottom_error_mv", "analog_power_mw"):
+        if name not in figures:
+            raise RuntimeError(f"top deck printed no {name}")
+        print(f"{name} = {figures[name]:.4f}")
+
+    # CODES
+    codes = subprocess.run([sys.executable, str(ROOT / "meas" / "codes.py"),
+                            str(folder / "codes.txt")], capture_output=True, text=True)
+    sys.stdout.write(codes.stdout)
+    sys.stderr.write(codes.stderr)
+    return codes.returncode
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"top: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,211 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -200 -360 0 0 {name=p2 lab=VSSA}
+C {ipin.sym} -200 -320 0 0 {name=p3 lab=IBIAS}
+C {opin.sym} -200 -280 0 0 {name=p4 lab=VBN}
+C {opin.sym} -200 -240 0 0 {name=p5 lab=VBP}
+C {opin.sym} -200 -200 0 0 {name=p6 lab=VBC}
+C {opin.sym} -200 -160 0 0 {name=p7 lab=VPARK}
+T {REFERENCE DIODE} 0 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN0
+L=2
+W=1
+nf=1
+mult=1
+ad=0.29 pd=2.58
+as=0.29 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
+T {VBN unit, 1 uA at W=1 L=2} 190 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 -250 0 0 {name=RBN
+W=0.35
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 100 -280 0 1 {name=l5 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 100 -220 0 1 {name=l6 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 80 -250 0 0 {name=l7 sig_type=std_logic lab=VSSA}
+T {50 kOhm, no DC current, keeps VBN a net of its own and filters it} 160 -270 0 0 0.2 0.2 {}
+T {VBP} 600 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=MP1
+L=2
+W=2
+nf=1
+mult=1
+ad=0.58 pd=4.58
+as=0.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 720 -280 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 720 -220 0 1 {name=l9 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 680 -250 0 0 {name=l10 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 720 -250 0 1 {name=l11 sig_type=std_logic lab=VDDA}
+T {VBP unit diode at 1 uA} 790 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1
+L=2
+W=1
+nf=1
+mult=1
+ad=0.29 pd=2.58
+as=0.29 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 720 -30 0 1 {name=l12 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 680 0 0 0 {name=l13 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 720 30 0 1 {name=l14 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 720 0 0 1 {name=l15 sig_type=std_logic lab=VSSA}
+T {VBN unit, 1 uA} 790 -20 0 0 0.2 0.2 {}
+T {VBC} 1200 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=MP2
+L=2
+W=2
+nf=1
+mult=1
+ad=0.58 pd=4.58
+as=0.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1320 -280 0 1 {name=l16 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 -220 0 1 {name=l17 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1280 -250 0 0 {name=l18 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1320 -250 0 1 {name=l19 sig_type=std_logic lab=VDDA}
+T {VBP unit, 1 uA} 1390 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN2
+L=8
+W=22
+nf=1
+mult=1
+ad=6.38 pd=44.58
+as=6.38 ps=44.58
+nrd=0.0132 nrs=0.0132
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1320 -30 0 1 {name=l20 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1280 0 0 0 {name=l21 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1320 30 0 1 {name=l22 sig_type=std_logic lab=YBC}
+C {lab_pin.sym} 1320 0 0 1 {name=l23 sig_type=std_logic lab=VSSA}
+T {cascode replica, twice the sink current density} 1390 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MN4
+L=9
+W=1
+nf=1
+mult=1
+ad=0.29 pd=2.58
+as=0.29 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1320 170 0 1 {name=l24 sig_type=std_logic lab=YBC}
+C {lab_pin.sym} 1280 200 0 0 {name=l25 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1320 230 0 1 {name=l26 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1320 200 0 1 {name=l27 sig_type=std_logic lab=VSSA}
+T {near triode, holds 0.26 V on the sink main devices} 1390 180 0 0 0.2 0.2 {}
+T {VPARK, QUARTER SCALE OF WS_VI} 1800 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -450 0 0 {name=RP1
+W=0.69
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 -480 0 1 {name=l28 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1900 -420 0 1 {name=l29 sig_type=std_logic lab=PR1}
+C {lab_pin.sym} 1880 -450 0 0 {name=l30 sig_type=std_logic lab=VDDA}
+T {R_S unit, four in series for 4x R_S} 1960 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2150 -450 0 0 {name=RP2
+W=0.69
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2150 -480 0 1 {name=l31 sig_type=std_logic lab=PR1}
+C {lab_pin.sym} 2150 -420 0 1 {name=l32 sig_type=std_logic lab=PR2}
+C {lab_pin.sym} 2130 -450 0 0 {name=l33 sig_type=std_logic lab=VDDA}
+T {as RP1} 2210 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -450 0 0 {name=RP3
+W=0.69
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2400 -480 0 1 {name=l34 sig_type=std_logic lab=PR2}
+C {lab_pin.sym} 2400 -420 0 1 {name=l35 sig_type=std_logic lab=PR3}
+C {lab_pin.sym} 2380 -450 0 0 {name=l36 sig_type=std_logic lab=VDDA}
+T {as RP1} 2460 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2650 -450 0 0 {name=RP4
+W=0.69
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2650 -480 0 1 {name=l37 sig_type=std_logic lab=PR3}
+C {lab_pin.sym} 2650 -420 0 1 {name=l38 sig_type=std_logic lab=PSRC}
+C {lab_pin.sym} 2630 -450 0 0 {name=l39 sig_type=std_logic lab=VDDA}
+T {as RP1} 2710 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=MP3
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6 pd=80.58
+as=11.6 ps=80.58
+nrd=0.0072 nrs=0.0072
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1920 -230 0 1 {name=l40 sig_type=std_logic lab=PSRC}
+C {lab_pin.sym} 1920 -170 0 1 {name=l41 sig_type=std_logic lab=VPARK}
+C {lab_pin.sym} 1880 -200 0 0 {name=l42 sig_type=std_logic lab=VPARK}
+C {lab_pin.sym} 1920 -200 0 1 {name=l43 sig_type=std_logic lab=VDDA}
+T {one ws_vi unit at a quarter of its current} 1990 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MN3
+L=2
+W=1.8
+nf=1
+mult=1
+ad=0.522 pd=4.18
+as=0.522 ps=4.18
+nrd=0.1611 nrs=0.1611
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1920 -30 0 1 {name=l44 sig_type=std_logic lab=VPARK}
+C {lab_pin.sym} 1880 0 0 0 {name=l45 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1920 30 0 1 {name=l46 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1920 0 0 1 {name=l47 sig_type=std_logic lab=VSSA}
+T {1.8 uA, a quarter of the nominal 7.2 uA} 1990 -20 0 0 0.2 0.2 {}

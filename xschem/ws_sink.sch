@@ -1,0 +1,283 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=VSSA}
+C {ipin.sym} -200 -360 0 0 {name=p2 lab=IIN}
+C {iopin.sym} -200 -320 0 0 {name=p3 lab=RAMP}
+C {ipin.sym} -200 -280 0 0 {name=p4 lab=VBC}
+C {ipin.sym} -200 -240 0 0 {name=p5 lab=VCG}
+T {INPUT SIDE, FOUR UNITS} -200 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MC1
+L=8
+W=80
+nf=1
+mult=1
+ad=23.2 pd=160.58
+as=23.2 ps=160.58
+nrd=0.0036 nrs=0.0036
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 120 -330 0 1 {name=l1 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 80 -300 0 0 {name=l2 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 120 -270 0 1 {name=l3 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 120 -300 0 1 {name=l4 sig_type=std_logic lab=VSSA}
+T {cascode unit, weak inversion, long and wide to keep ro at 0.18 V vds} 190 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MN1A
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 120 -130 0 1 {name=l5 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 80 -100 0 0 {name=l6 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 120 -70 0 1 {name=l7 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 120 -100 0 1 {name=l8 sig_type=std_logic lab=VSSA}
+T {main unit, two W=30 L=20 in series, vov 0.14 V} 190 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MN1B
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 120 70 0 1 {name=l9 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 80 100 0 0 {name=l10 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 120 130 0 1 {name=l11 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 120 100 0 1 {name=l12 sig_type=std_logic lab=VSSA}
+T {L=40 doubles ro near the saturation edge} 190 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -300 0 0 {name=MC2
+L=8
+W=80
+nf=1
+mult=1
+ad=23.2 pd=160.58
+as=23.2 ps=160.58
+nrd=0.0036 nrs=0.0036
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 570 -330 0 1 {name=l13 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 530 -300 0 0 {name=l14 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 570 -270 0 1 {name=l15 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 570 -300 0 1 {name=l16 sig_type=std_logic lab=VSSA}
+T {as MC1} 640 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -100 0 0 {name=MN2A
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 570 -130 0 1 {name=l17 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 530 -100 0 0 {name=l18 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 570 -70 0 1 {name=l19 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 570 -100 0 1 {name=l20 sig_type=std_logic lab=VSSA}
+T {as MN1A} 640 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 100 0 0 {name=MN2B
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 570 70 0 1 {name=l21 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 530 100 0 0 {name=l22 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 570 130 0 1 {name=l23 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 570 100 0 1 {name=l24 sig_type=std_logic lab=VSSA}
+T {as MN1B} 640 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MC3
+L=8
+W=80
+nf=1
+mult=1
+ad=23.2 pd=160.58
+as=23.2 ps=160.58
+nrd=0.0036 nrs=0.0036
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1020 -330 0 1 {name=l25 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 980 -300 0 0 {name=l26 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1020 -270 0 1 {name=l27 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 1020 -300 0 1 {name=l28 sig_type=std_logic lab=VSSA}
+T {as MC1} 1090 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MN3A
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1020 -130 0 1 {name=l29 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 980 -100 0 0 {name=l30 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 1020 -70 0 1 {name=l31 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 1020 -100 0 1 {name=l32 sig_type=std_logic lab=VSSA}
+T {as MN1A} 1090 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MN3B
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1020 70 0 1 {name=l33 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 980 100 0 0 {name=l34 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 1020 130 0 1 {name=l35 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1020 100 0 1 {name=l36 sig_type=std_logic lab=VSSA}
+T {as MN1B} 1090 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -300 0 0 {name=MC4
+L=8
+W=80
+nf=1
+mult=1
+ad=23.2 pd=160.58
+as=23.2 ps=160.58
+nrd=0.0036 nrs=0.0036
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1470 -330 0 1 {name=l37 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 1430 -300 0 0 {name=l38 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1470 -270 0 1 {name=l39 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 1470 -300 0 1 {name=l40 sig_type=std_logic lab=VSSA}
+T {as MC1} 1540 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -100 0 0 {name=MN4A
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1470 -130 0 1 {name=l41 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 1430 -100 0 0 {name=l42 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 1470 -70 0 1 {name=l43 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 1470 -100 0 1 {name=l44 sig_type=std_logic lab=VSSA}
+T {as MN1A} 1540 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 100 0 0 {name=MN4B
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 1470 70 0 1 {name=l45 sig_type=std_logic lab=MIDIN}
+C {lab_pin.sym} 1430 100 0 0 {name=l46 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 1470 130 0 1 {name=l47 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1470 100 0 1 {name=l48 sig_type=std_logic lab=VSSA}
+T {as MN1B} 1540 80 0 0 0.2 0.2 {}
+T {OUTPUT UNIT} 1900 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MC5
+L=8
+W=80
+nf=1
+mult=1
+ad=23.2 pd=160.58
+as=23.2 ps=160.58
+nrd=0.0036 nrs=0.0036
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 2020 -330 0 1 {name=l49 sig_type=std_logic lab=RAMP}
+C {lab_pin.sym} 1980 -300 0 0 {name=l50 sig_type=std_logic lab=VCG}
+C {lab_pin.sym} 2020 -270 0 1 {name=l51 sig_type=std_logic lab=XOUT}
+C {lab_pin.sym} 2020 -300 0 1 {name=l52 sig_type=std_logic lab=VSSA}
+T {same unit, VCG low stops the ramp} 2090 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MN5A
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 2020 -130 0 1 {name=l53 sig_type=std_logic lab=XOUT}
+C {lab_pin.sym} 1980 -100 0 0 {name=l54 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 2020 -70 0 1 {name=l55 sig_type=std_logic lab=MIDOUT}
+C {lab_pin.sym} 2020 -100 0 1 {name=l56 sig_type=std_logic lab=VSSA}
+T {matched to the input units, 4:1} 2090 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN5B
+L=20
+W=30
+nf=1
+mult=1
+ad=8.7 pd=60.58
+as=8.7 ps=60.58
+nrd=0.0097 nrs=0.0097
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
+}
+C {lab_pin.sym} 2020 70 0 1 {name=l57 sig_type=std_logic lab=MIDOUT}
+C {lab_pin.sym} 1980 100 0 0 {name=l58 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 2020 130 0 1 {name=l59 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2020 100 0 1 {name=l60 sig_type=std_logic lab=VSSA}
+T {as MN1B} 2090 80 0 0 0.2 0.2 {}
