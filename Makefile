@@ -26,7 +26,7 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -q -x -n -s -r --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist $<
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 0' -o build/netlist $<
 	@test -s $@
 
 # LOGIC FOR CO-SIMULATION

@@ -16,7 +16,7 @@ reset
 tran 5n $t_stop 0 50n
 
 let frame = 0
-while frame < $frames
+while frame lt $frames
   let t_end = frame * $t_frame + $t_hold_end
   set t_end = "$&t_end"
   meas tran bottom find v(ramp) at=$t_end
@@ -26,7 +26,7 @@ while frame < $frames
 end
 
 * RESET SETTLING AND TOP ERROR
-let t_top = ($frames - 1) * $t_frame + 255 * $tclk
+let t_top = ($frames - 1) * $t_frame + $t_ramp_on - $tclk
 set t_top = "$&t_top"
 meas tran top find v(ramp) at=$t_top
 meas tran vtop_level find v(vtop) at=$t_top

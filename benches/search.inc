@@ -32,7 +32,7 @@ meas tran half find v(ramp) at=$t_half
 meas tran top find v(ramp) at=$t_ramp_on
 let target = top - 0.4
 let drop0 = 4 * (quarter - half)
-let direction = drop0 > target
+let direction = drop0 gt target
 let guess1 = $guess0 + 0.05 * (2 * direction - 1)
 set target = "$&target"
 set drop0 = "$&drop0"
@@ -48,23 +48,39 @@ let drop1 = 4 * (quarter - half)
 let slope = (ln(drop1) - ln($drop0)) / ($guess1 - $guess0)
 let guess2 = $guess1 + (ln($target) - ln(drop1)) / slope
 let limit = 0.3
-if guess2 > $guess1 + limit
+if guess2 gt $guess1 + limit
   let guess2 = $guess1 + limit
 end
-if guess2 < $guess1 - limit
+if guess2 lt $guess1 - limit
   let guess2 = $guess1 - limit
 end
 set slope = "$&slope"
 set guess2 = "$&guess2"
 
-* THIRD GUESS, FROM THE RAMP END ITSELF
+* THIRD AND FOURTH GUESSES, FROM THE RAMP END ITSELF
 alterparam vic = $guess2
 reset
 tran 5n $t_search 0 20n
 meas tran bottom find v(ramp) at=$t_hold_end
 let slope_d = -($slope) * $target
 let guess3 = $guess2 + (0.4 - bottom) / slope_d
+set bottom2 = "$&bottom"
 set slope_d = "$&slope_d"
-set vic_lock = "$&guess3"
-echo "search: VCTRL $guess0 $guess1 $guess2 $vic_lock, D $slope_d"
+set guess3 = "$&guess3"
+
+alterparam vic = $guess3
+reset
+tran 5n $t_search 0 20n
+meas tran bottom find v(ramp) at=$t_hold_end
+let step = $guess3 - $guess2
+if abs(step) gt 1e-4
+  let slope_d = (bottom - $bottom2) / step
+end
+if slope_d lt 0.5 * $slope_d
+  let slope_d = $slope_d
+end
+let guess4 = $guess3 + (0.4 - bottom) / slope_d
+set slope_d = "$&slope_d"
+set vic_lock = "$&guess4"
+echo "search: VCTRL $guess0 $guess1 $guess2 $guess3 $vic_lock, D $slope_d"
 .endc

@@ -67,7 +67,7 @@ repeat 37
   alter VR dc = $vramp
   ac lin 1 1 1
   let rout = 1 / real(-i(VR) / v(ramp))
-  if rout < $rout_min
+  if rout lt $rout_min
     set rout_min = "$&rout"
   end
   let vnext = $vramp - 0.025

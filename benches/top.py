@@ -23,7 +23,8 @@ def run_deck(name, text, folder):
     deck.write_text(text)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
+                                stderr=subprocess.STDOUT, timeout=3600,
+                                env=dict(os.environ, ROOT=str(ROOT)))
     output = log.read_text()
     if result.returncode != 0:
         raise RuntimeError(f"{deck} failed with exit code {result.returncode}, see {log}")

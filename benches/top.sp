@@ -70,7 +70,7 @@ let t_start = v(time_ramp)[0] - 260 * tclk
 * The reset phase must start where the timing sources say.
 meas tran phi_rst_rise when v(phi_rst)=0.9 rise=1
 let misalignment = abs(phi_rst_rise - t_start) / tclk
-if misalignment > 0.5
+if misalignment gt 0.5
   echo "frame start at $&phi_rst_rise, expected $&t_start"
   quit 1
 end
@@ -87,8 +87,8 @@ foreach frame_name dark signal
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
     meas tran level_even find v(code0_$bit) at=$t_read
     meas tran level_odd find v(code1_$bit) at=$t_read
-    let raw_even = raw_even + weight * (level_even > 0.9)
-    let raw_odd = raw_odd + weight * (level_odd > 0.9)
+    let raw_even = raw_even + weight * (level_even gt 0.9)
+    let raw_odd = raw_odd + weight * (level_odd gt 0.9)
     let weight = 2 * weight
   end
   echo "$frame_name even $&raw_even" >> codes.txt

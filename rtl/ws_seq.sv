@@ -4,7 +4,7 @@ module ws_seq #(
     parameter int N_GAP  = 4,
     parameter int N_RAMP = 4096,
     parameter int N_HOLD = 8,
-    parameter int N_CAL  = 32,
+    parameter int N_CAL  = 128,
     parameter int N_ACQ  = 6,
     // acquisition phases, the first in the lowest bits, each at most 1.8 times shorter than
     // the one before

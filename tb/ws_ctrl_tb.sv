@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module ws_ctrl_tb;
 
-  localparam int N_CAL = 32;
+  localparam int N_CAL = 128;
   int ACQ_LEN[6] = '{2816, 1568, 872, 488, 272, 152};
 
   logic        clk = 1'b0;

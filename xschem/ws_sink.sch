@@ -11,13 +11,13 @@ C {ipin.sym} -200 -280 0 0 {name=p4 lab=VBC}
 C {ipin.sym} -200 -240 0 0 {name=p5 lab=VCG}
 T {INPUT SIDE, FOUR UNITS} -200 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MC1
-L=8
-W=80
+L=6
+W=60
 nf=1
 mult=1
-ad=23.2 pd=160.58
-as=23.2 ps=160.58
-nrd=0.0036 nrs=0.0036
+ad=17.4 pd=120.58
+as=17.4 ps=120.58
+nrd=0.004833 nrs=0.004833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -27,7 +27,9 @@ C {lab_pin.sym} 120 -330 0 1 {name=l1 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 120 -270 0 1 {name=l3 sig_type=std_logic lab=XIN}
 C {lab_pin.sym} 120 -300 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {cascode unit, weak inversion, long and wide to keep ro at 0.18 V vds} 190 -320 0 0 0.2 0.2 {}
+T {cascode unit, W/L=10 for weak inversion at 1.8 uA.
+L=6 keeps RAMP above 1 GOhm at the knee, and the
+small gate keeps the VBC kick short when VCG closes} 190 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MN1A
 L=20
 W=30
@@ -65,13 +67,13 @@ C {lab_pin.sym} 120 130 0 1 {name=l11 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 120 100 0 1 {name=l12 sig_type=std_logic lab=VSSA}
 T {L=40 doubles ro near the saturation edge} 190 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -300 0 0 {name=MC2
-L=8
-W=80
+L=6
+W=60
 nf=1
 mult=1
-ad=23.2 pd=160.58
-as=23.2 ps=160.58
-nrd=0.0036 nrs=0.0036
+ad=17.4 pd=120.58
+as=17.4 ps=120.58
+nrd=0.004833 nrs=0.004833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -119,13 +121,13 @@ C {lab_pin.sym} 570 130 0 1 {name=l23 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 570 100 0 1 {name=l24 sig_type=std_logic lab=VSSA}
 T {as MN1B} 640 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MC3
-L=8
-W=80
+L=6
+W=60
 nf=1
 mult=1
-ad=23.2 pd=160.58
-as=23.2 ps=160.58
-nrd=0.0036 nrs=0.0036
+ad=17.4 pd=120.58
+as=17.4 ps=120.58
+nrd=0.004833 nrs=0.004833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -173,13 +175,13 @@ C {lab_pin.sym} 1020 130 0 1 {name=l35 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1020 100 0 1 {name=l36 sig_type=std_logic lab=VSSA}
 T {as MN1B} 1090 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 -300 0 0 {name=MC4
-L=8
-W=80
+L=6
+W=60
 nf=1
 mult=1
-ad=23.2 pd=160.58
-as=23.2 ps=160.58
-nrd=0.0036 nrs=0.0036
+ad=17.4 pd=120.58
+as=17.4 ps=120.58
+nrd=0.004833 nrs=0.004833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -228,13 +230,13 @@ C {lab_pin.sym} 1470 100 0 1 {name=l48 sig_type=std_logic lab=VSSA}
 T {as MN1B} 1540 80 0 0 0.2 0.2 {}
 T {OUTPUT UNIT} 1900 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MC5
-L=8
-W=80
+L=6
+W=60
 nf=1
 mult=1
-ad=23.2 pd=160.58
-as=23.2 ps=160.58
-nrd=0.0036 nrs=0.0036
+ad=17.4 pd=120.58
+as=17.4 ps=120.58
+nrd=0.004833 nrs=0.004833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

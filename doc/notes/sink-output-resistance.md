@@ -1,0 +1,15 @@
+# Sink output resistance at slow and hot
+
+The first sink, a single L=20 main device under an L=2 cascode, gave only 0.5 GOhm on RAMP,
+and a VBC made by a single diode let the cascode leave saturation at ss_hot (schematic,
+`sink` bench). The plan asks for 1 GOhm from 1.35 to 0.45 V.
+
+Fix: each main unit is two W=30 L=20 devices in series, the cascodes run in weak inversion
+(W/L = 10), and VBC comes from a cascode replica stacked on an L=9 device in ws_bias. The main
+devices run at a V_OV of about 0.14 V rather than the planned 0.2 V, which buys output
+resistance for some current noise and matching.
+
+Still open: at ss_hot the output resistance falls below 1 GOhm under about 0.55 V, to
+0.58 GOhm at 0.45 V with load 1.3, because the cascode runs short of V_DS at 85 C. The
+`sink_output_resistance` row stays in `signoff/pending`. The `inl` bench, which carries this
+effect, reads 0.26 mV there, so the 1 GOhm budget is conservative.
