@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the
+specification and the plan, and a second time on the revised plan. Each finding below names
+the case that fails, how serious it is, what was done about it, the test or run that covers
+it, and where that test stands at this commit. Figures are from schematic simulation; no
+block is drawn yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at this commit
+   * - R1
+     - An odd Gray counter that increments from 12'hFFF saturates after 1365 counts: an odd
+       column with its dark input at 1.25 V and its signal at 0.45 V clips, and its span
+       reads about 751 codes.
+     - serious
+     - The odd state is always the bitwise complement of the even state and holds at
+       12'h7FF. Both columns decode with gray2bin(code ^ start).
+     - ``tb/ws_ctrl_tb.sv`` (``make logic``): never-flip codes, flip at clock 3891 in both
+       columns, code1 == ~code0 on every clock, spans of 3277 in both orders.
+     - Passes, 0 failures. The top bench reads spans of 3304 to 3312 codes over the
+       corners.
+   * - R2
+     - With the OTA's named input INP on RAMP, an OTA drawn the usual way never sinks from a
+       discharged C_CAL, and every code is 4095.
+     - serious
+     - I_OUT = gm (V_INP - V_INN), INP = VTGT and INN = RAMP through S_SMP.
+     - ``ota`` bench (row ``ota_sign``) at every corner; planted fault
+       ``ota_inputs_swapped``. Calibration from VCTRL = VDDA belongs to the model bench.
+     - ``ota_sign`` is 1 at every corner. The start from a discharged C_CAL is not built
+       yet (model).
+   * - R3
+     - VCTRL, referred to VDDA, leaves the OTA's output range at ss_cold, 1.62 V, load 1.3,
+       and the loop parks with the ramp crashed.
+     - serious
+     - Standard-threshold VI device, lvt OTA pair with wells on VDDA, I_VI R_S of
+       0.17 V, C_O on RAMP.
+     - ``window`` bench (row ``vctrl_window``) at every corner and loads 0.7 and 1.3.
+     - VCTRL locks between 0.29 and 0.84 V over the corners and loads, so the loop closes,
+       but the 5T OTA keeps 52 dB only over about 0.2 V of output: the margin reads
+       -0.16 V at ff_cold, load 0.7. Listed in ``signoff/pending``.
+   * - R4
+     - Closing S_CAL dumps C_OUT x VCTRL onto C_CAL, 14 to 22 fC at ff_cold, a lock shift of
+       2.5 to 3.5 mV.
+     - serious
+     - S_PARK holds OTA_OUT at VPARK, a replica of VCTRL in ws_bias, outside calibration.
+       Break-before-make inside ws_switch.
+     - ``charge`` bench (row ``charge_per_phase``) at VCTRL 0.3, 0.6 and 0.9 V.
+     - 0.2 fC next to VPARK, but 19 fC at 0.3 V at tt: the stacked OTA makes C_OUT about
+       50 fF. Listed in ``signoff/pending``.
+   * - R5
+     - K = 0.4 sat on the stability limit, and D falls at ss_hot, load 1.3, to give a ratio
+       of 0.81 between successive errors.
+     - serious
+     - N_CAL = 128 gives K of about 0.55 at tt. C_O narrows the spread of D.
+     - ``loop`` bench (row ``loop_stability``) at every corner, loads 0.7 and 1.3.
+     - Met, 0.17 to 0.72; the worst is ss_hot, load 1.3, close to the 0.75 limit.
+   * - R6
+     - Without C_O the ramp-end noise reaches about 125 uV at ff_cold, load 0.7.
+     - serious
+     - C_O = 20 pF on RAMP (ws_cout); the noise bench counts the ramp, reset and C_CAL
+       terms through the loop with the K and D of its corner.
+     - ``noise`` bench (row ``noise``) at every corner, loads 0.7 and 1.3, an estimate from
+       .noise.
+     - Missed: 96 to 155 uV, worst at ff_cold, load 0.7. Listed in ``signoff/pending``.
+   * - R7
+     - There was no acq input, and a long first calibration phase after a warm reset
+       throws a locked loop far off.
+     - serious
+     - Input acq: acq = 0 keeps the lock; acq = 1 runs six acquisition phases of 2816 to
+       152 clocks, each at most 1.8 times shorter than the one before.
+     - ``tb/ws_ctrl_tb.sv``: warm reset with acq = 0, power-on with acq = 1.
+     - Passes. The reset test and the model from a discharged C_CAL are not built yet.
+   * - R8
+     - The OTA input pair on RAMP bends the ramp by 0.5 to 0.8 mV near VTGT.
+     - serious
+     - S_SMP connects the OTA input to RAMP only in hold and calibration.
+     - ``inl`` bench (row ``inl``) at every corner, loads 0.7 and 1.3.
+     - Met with S_SMP in place, 0.06 to 0.37 mV. The comparison without S_SMP was not run.
+   * - R9
+     - Settling to 0.1 LSB in 256 clocks needs tau <= 134 ns, not 150 ns.
+     - minor
+     - tau <= 130 ns: S_RST has 0.81 kOhm at ss_cold, 40 ns on 49 pF.
+     - ``calib`` prints top_error_mv, read after S_RST opens.
+     - About 0.1 mV at tt.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at this commit
+   * - Q1
+     - acq is tied to the power-on reset and falls as rst_n rises. A sequencer that reads
+       it after reset sees 0 and runs only the short phases, 30 to 38 of them to lock.
+     - serious
+     - ws_ctrl samples acq on every clock, in reset too, and the sequencer looks back four
+       clocks when it leaves reset. The clock must run for four cycles with rst_n low.
+     - ``tb/ws_ctrl_tb.sv``: acq falls with rst_n, and the six acquisition phases must
+       follow.
+     - Passes.
+   * - Q2
+     - C_L is a linear capacitor. If half of it is comparator gates whose capacitance moves
+       by 10% over the ramp, the bow reaches about 1.8 mV.
+     - serious
+     - The comparator share of C_L is to be built from ws_comp input stages or their
+       simulated C(V). ws_comp's input capacitance moves from 8.6 to 29 fF over 0.4 to
+       1.4 V at tt, so a bank of them would matter.
+     - ``inl`` bench with that load.
+     - Not built yet. Listed in ``signoff/pending``.
