@@ -30,10 +30,14 @@ RLOAD LOAD 0 1Meg
 .control
 set num_threads=1
 
-* VCTRL FOR I_R = 1.8 uA x LOAD AT 0.9 V
+* VCTRL FOR THE RAMP CURRENT OF THE LOAD AT 0.9 V
+* I_R = C_TOT x 1 V / T_RAMP, with C_O as simulated, 20 pF x load and 1 pF of wire.
+ac lin 1 1k 1k
+let c_out = abs(imag(i(VR))) / (2 * pi * 1e3)
+set c_out = "$&c_out"
 dc VC 0 1.4 2m
 let isink = -i(VR)
-let target = 1.8e-6 * v(load)[0]
+let target = ($c_out + 20e-12 * v(load)[0] + 1e-12) / (4096 * 5.5556e-9)
 meas dc vlock find v(vctrl) when isink=target
 alter VC dc = $&vlock
 op

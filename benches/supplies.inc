@@ -1,6 +1,6 @@
 * FRAME TIMING (clocks of 180 MHz)
 .param tclk = 5.5556n
-.param n_rst = 256 n_gap = 4 n_ramp = 4096 n_hold = 8 n_cal = 128
+.param n_rst = 256 n_gap = 4 n_ramp = 4096 n_hold = 8 n_cal = 256
 .param t_ramp_on = {(n_rst + n_gap) * tclk}
 .param t_ramp_off = {(n_rst + n_gap + n_ramp) * tclk}
 .param t_smp_on = {(n_rst + 2 * n_gap + n_ramp) * tclk}

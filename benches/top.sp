@@ -67,11 +67,18 @@ let t_hold_end = v(time_hold)[0]
 let t_start = v(time_ramp)[0] - 260 * tclk
 
 * FRAME ALIGNMENT
-* The reset phase must start where the timing sources say.
+* The logic's frame must start and repeat where the timing sources say, or the codes and
+* ramp ends below are read at the wrong times.
 meas tran phi_rst_rise when v(phi_rst)=0.9 rise=1
+meas tran phi_rst_third when v(phi_rst)=0.9 rise=3
 let misalignment = abs(phi_rst_rise - t_start) / tclk
+let frame_error = abs(phi_rst_third - phi_rst_rise - 2 * t_frame) / tclk
 if misalignment gt 0.5
   echo "frame start at $&phi_rst_rise, expected $&t_start"
+  quit 1
+end
+if frame_error gt 0.5
+  echo "logic frame differs from the bench frame by $&frame_error clocks"
   quit 1
 end
 

@@ -1,7 +1,8 @@
 """Ramp-end noise of the calibrated ramp, estimated from .noise spectra.
 
-The ramp end of frame n is e(n) = V_BOT(n) - V_TGT. With r(n) the ramp's own error and u(n)
-the OTA noise charge of one phase referred to the ramp end,
+The ramp end of frame n is e(n) = V_BOT(n) - V_TGT. With K the loop gain, r(n) the ramp's own
+error and u(n) the OTA noise charge of one phase referred to the ramp end (D / C_CAL times the
+charge),
 
     e(n+1) = (1 - K) e(n) + r(n+1) - r(n) + u(n)
 
@@ -23,7 +24,7 @@ F_STEP = 200.0
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
-PARAMETERS = ("t_ramp", "t_cal", "t_frame", "c_tot", "c_cal", "gm", "slope_d", "temp_c")
+PARAMETERS = ("t_ramp", "t_cal", "t_frame", "c_tot", "c_cal", "loop_gain_k", "slope_d", "temp_c")
 
 
 def read_spectrum(path):
@@ -87,7 +88,7 @@ def loop_gains(points, t_frame, gain):
 
 def ramp_end_noise(ramp_spectrum, ota_spectrum, values):
     """Ramp-end noise terms in volts rms."""
-    gain = values["gm"] * values["t_cal"] * values["slope_d"] / values["c_cal"]
+    gain = values["loop_gain_k"]
     if not 0 < gain < 2:
         raise ValueError(f"loop gain K = {gain:.3f} is outside the stable range")
     points = grid()

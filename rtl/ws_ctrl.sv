@@ -4,7 +4,7 @@ module ws_ctrl #(
     parameter int N_GAP  = 4,
     parameter int N_RAMP = 4096,
     parameter int N_HOLD = 8,
-    parameter int N_CAL  = 128
+    parameter int N_CAL  = 256
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -4,11 +4,11 @@ module ws_seq #(
     parameter int N_GAP  = 4,
     parameter int N_RAMP = 4096,
     parameter int N_HOLD = 8,
-    parameter int N_CAL  = 128,
+    parameter int N_CAL  = 256,
     parameter int N_ACQ  = 6,
     // acquisition phases, the first in the lowest bits, each at most 1.8 times shorter than
     // the one before
-    parameter logic [6*13-1:0] ACQ_LEN = {13'd152, 13'd272, 13'd488, 13'd872, 13'd1568, 13'd2816}
+    parameter logic [6*13-1:0] ACQ_LEN = {13'd304, 13'd544, 13'd976, 13'd1744, 13'd3136, 13'd5632}
 ) (
     input  logic clk,
     input  logic rst_n,

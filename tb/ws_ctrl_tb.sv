@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 module ws_ctrl_tb;
 
-  localparam int N_CAL = 128;
-  int ACQ_LEN[6] = '{2816, 1568, 872, 488, 272, 152};
+  localparam int N_CAL = 256;
+  int ACQ_LEN[6] = '{5632, 3136, 1744, 976, 544, 304};
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;

@@ -4,7 +4,7 @@ import pytest
 from meas import noise
 
 VALUES = dict(t_ramp=22.756e-6, t_cal=178e-9, t_frame=24.5e-6, c_tot=41e-12, c_cal=40e-12,
-              gm=30e-6, slope_d=4.0, temp_c=27.0)
+              loop_gain_k=0.534, slope_d=4.0, temp_c=27.0)
 FREQUENCY = np.geomspace(0.1, 1e9, 500)
 
 
@@ -13,7 +13,7 @@ def white(power):
 
 
 def gain(values=VALUES):
-    return values["gm"] * values["t_cal"] * values["slope_d"] / values["c_cal"]
+    return values["loop_gain_k"]
 
 
 def test_white_ramp_noise_matches_the_closed_form():
@@ -25,6 +25,14 @@ def test_white_ramp_noise_matches_the_closed_form():
     assert result["loop_gain_k"] == pytest.approx(k)
     assert result["ramp_term"] == pytest.approx(np.sqrt(variance), rel=0.005)
     assert result["ccal_term"] < 1e-12
+
+
+def test_loop_gain_sets_the_ramp_factor():
+    # the same white ramp noise through K = 0.3 and K = 0.9: variance ratio (2 - 0.3) / (2 - 0.9)
+    values = dict(VALUES, temp_c=-273.15)
+    low = noise.ramp_end_noise(white(1e-24), white(0.0), dict(values, loop_gain_k=0.3))
+    high = noise.ramp_end_noise(white(1e-24), white(0.0), dict(values, loop_gain_k=0.9))
+    assert (high["ramp_term"] / low["ramp_term"]) ** 2 == pytest.approx(1.7 / 1.1, rel=0.005)
 
 
 def test_white_ota_noise_matches_the_closed_form():
@@ -59,7 +67,7 @@ def test_loop_removes_slow_ramp_noise():
 
 def test_unstable_loop_fails():
     with pytest.raises(ValueError):
-        noise.ramp_end_noise(white(1e-24), white(1e-24), dict(VALUES, gm=300e-6))
+        noise.ramp_end_noise(white(1e-24), white(1e-24), dict(VALUES, loop_gain_k=2.1))
 
 
 def write_case(folder, parameters=VALUES, rows=None):
