@@ -29,7 +29,7 @@ First review
        12'h7FF. Both columns decode with gray2bin(code ^ start).
      - ``tb/ws_ctrl_tb.sv`` (``make logic``): never-flip codes, flip at clock 3891 in both
        columns, code1 == ~code0 on every clock, spans of 3277 in both orders.
-     - Passes, 0 failures. The top bench reads spans of 3304 to 3312 codes over the
+     - Passes, 0 failures. The top bench reads spans of 3298 to 3307 codes over the
        corners.
    * - R2
      - With the OTA's named input INP on RAMP, an OTA drawn the usual way never sinks from a
@@ -47,9 +47,9 @@ First review
      - Standard-threshold VI device, lvt OTA pair with wells on VDDA, I_VI R_S of
        0.17 V, C_O on RAMP.
      - ``window`` bench (row ``vctrl_window``) at every corner and loads 0.7 and 1.3.
-     - VCTRL locks between 0.29 and 0.84 V over the corners and loads, so the loop closes,
-       but the 5T OTA keeps 52 dB only over about 0.2 V of output: the margin reads
-       -0.16 V at ff_cold, load 0.7. Listed in ``signoff/pending``.
+     - VCTRL locks between 0.28 and 0.82 V over the corners and loads, and the loop closes
+       everywhere. The 5T OTA keeps 52 dB from about 0.25 to 0.86 V, so the margin is
+       0.03 V at worst (ss_cold, load 1.3) against 0.1 V. Listed in ``signoff/pending``.
    * - R4
      - Closing S_CAL dumps C_OUT x VCTRL onto C_CAL, 14 to 22 fC at ff_cold, a lock shift of
        2.5 to 3.5 mV.
@@ -57,29 +57,32 @@ First review
      - S_PARK holds OTA_OUT at VPARK, a replica of VCTRL in ws_bias, outside calibration.
        Break-before-make inside ws_switch.
      - ``charge`` bench (row ``charge_per_phase``) at VCTRL 0.3, 0.6 and 0.9 V.
-     - 0.2 fC next to VPARK, but 19 fC at 0.3 V at tt: the stacked OTA makes C_OUT about
-       50 fF. Listed in ``signoff/pending``.
+     - 61 to 86 fC with VCTRL preset 0.3 V away from VPARK: the OTA's output node is
+       about 190 fF. At lock VCTRL is within 0.06 V of VPARK, about 1 mV of lock shift.
+       Listed in ``signoff/pending``.
    * - R5
      - K = 0.4 sat on the stability limit, and D falls at ss_hot, load 1.3, to give a ratio
        of 0.81 between successive errors.
      - serious
-     - N_CAL = 128 gives K of about 0.55 at tt. C_O narrows the spread of D.
+     - N_CAL = 256 clocks with C_CAL = 80 pF gives K of about 0.5 at tt. C_O = 40 pF
+       narrows the spread of D.
      - ``loop`` bench (row ``loop_stability``) at every corner, loads 0.7 and 1.3.
-     - Met, 0.17 to 0.72; the worst is ss_hot, load 1.3, close to the 0.75 limit.
+     - Met, 0.13 to 0.69; the worst is ss_hot, load 1.3.
    * - R6
      - Without C_O the ramp-end noise reaches about 125 uV at ff_cold, load 0.7.
      - serious
-     - C_O = 20 pF on RAMP (ws_cout); the noise bench counts the ramp, reset and C_CAL
-       terms through the loop with the K and D of its corner.
+     - C_O on RAMP (ws_cout), now 40 pF, and C_CAL now 80 pF; the noise bench counts the
+       ramp, reset and C_CAL terms through the loop with the K and D of its corner.
      - ``noise`` bench (row ``noise``) at every corner, loads 0.7 and 1.3, an estimate from
        .noise.
-     - Missed: 96 to 155 uV, worst at ff_cold, load 0.7. Listed in ``signoff/pending``.
+     - Missed: 73 to 116 uV, worst at ff_cold, load 0.7 (three attempts recorded in the
+       design notes). Listed in ``signoff/pending``.
    * - R7
      - There was no acq input, and a long first calibration phase after a warm reset
        throws a locked loop far off.
      - serious
-     - Input acq: acq = 0 keeps the lock; acq = 1 runs six acquisition phases of 2816 to
-       152 clocks, each at most 1.8 times shorter than the one before.
+     - Input acq: acq = 0 keeps the lock; acq = 1 runs six acquisition phases of 5632 to
+       304 clocks (C_CAL is 80 pF), each at most 1.8 times shorter than the one before.
      - ``tb/ws_ctrl_tb.sv``: warm reset with acq = 0, power-on with acq = 1.
      - Passes. The reset test and the model from a discharged C_CAL are not built yet.
    * - R8
@@ -87,13 +90,13 @@ First review
      - serious
      - S_SMP connects the OTA input to RAMP only in hold and calibration.
      - ``inl`` bench (row ``inl``) at every corner, loads 0.7 and 1.3.
-     - Met with S_SMP in place, 0.06 to 0.37 mV. The comparison without S_SMP was not run.
+     - Met with S_SMP in place, 0.04 to 0.21 mV. The comparison without S_SMP was not run.
    * - R9
      - Settling to 0.1 LSB in 256 clocks needs tau <= 134 ns, not 150 ns.
      - minor
      - tau <= 130 ns: S_RST has 0.81 kOhm at ss_cold, 40 ns on 49 pF.
      - ``calib`` prints top_error_mv, read after S_RST opens.
-     - About 0.1 mV at tt.
+     - 0.06 mV at tt, load 1.0.
 
 Second review
 -------------

@@ -30,23 +30,27 @@ of milliamps.
 ## Results
 
 All figures come from schematic simulation in ngspice 45 with the kit's models; nothing is
-drawn yet. Each was printed by `signoff run signoff/whiteslope.toml` (2026-12-22) unless the
-table says otherwise; `signoff/pending` lists every row not met yet.
+drawn yet. Each was printed by `signoff run signoff/whiteslope.toml` on 2026-12-22, on the
+commit that adds this table; `signoff/pending` lists every row not met yet.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
-| ramp end after calibration, whole circuit and logic (`top`) | within 8 mV | 0.88 mV | tt | schematic |
-| same, at every corner | within 8 mV | 0.27 to 1.64 mV | all four | schematic |
-| code span, even column, dark subtracted | 3211 to 3343 | 3304 to 3309 | all four | schematic |
-| code span, odd column, dark subtracted | 3211 to 3343 | 3305 to 3312 | all four | schematic |
-| analog supply power, two columns | at most 0.25 mW | 0.071 mW | tt | schematic |
-| ramp end after calibration, loads 0.7 to 1.3 (`calib`) | within 8 mV | -0.8 to 3.6 mV | all four | schematic |
-| same, mean +- 3 sigma of 10 mismatch samples | within 8 mV | -4.1 to 6.2 mV | all four | schematic |
-| loop: error ratio after one phase (`loop`) | -0.5 to 0.75 | 0.17 to 0.72 | all four | schematic |
-| ramp-end noise, estimate from .noise (`noise`) | at most 100 uV | 96 to 155 uV (pending) | all four | schematic |
-| ramp INL, best-fit line 1.35 to 0.45 V (`inl`) | at most 0.98 mV | 0.06 to 0.37 mV | all four | schematic, `signoff sim ... inl` per corner |
+| ramp end after calibration, whole circuit and logic (`top`) | within 8 mV | 0.02 mV | tt | schematic |
+| same, at every corner | within 8 mV | -0.13 to 0.29 mV | all four | schematic |
+| code span, even column, dark subtracted | 3211 to 3343 | 3298 to 3305 | all four | schematic |
+| code span, odd column, dark subtracted | 3211 to 3343 | 3299 to 3307 | all four | schematic |
+| analog supply power, two columns | at most 0.25 mW | 0.085 mW | tt | schematic |
+| ramp end after calibration, loads 0.7 to 1.3 (`calib`) | within 8 mV | -0.96 to 0.56 mV | all four | schematic |
+| same, mean +- 3 sigma of 10 mismatch samples | within 8 mV | -3.8 to 3.1 mV | all four | schematic |
+| loop: error ratio after one phase (`loop`) | -0.5 to 0.75 | 0.13 to 0.69 | all four | schematic |
+| ramp-end noise, estimate from .noise (`noise`) | at most 100 uV | 73 to 116 uV, not met | all four | schematic |
+| ramp INL, best-fit line 1.35 to 0.45 V (`inl`) | at most 0.98 mV | 0.04 to 0.21 mV | all four | schematic |
 | calibration phases from a discharged C_CAL | at most 16 | model not built | | |
 | model against transistors | within 1 mV | model not built | | |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold
+(1.98 V, 0 C), with resistors and capacitors following the transistors; `calib`, `loop`,
+`noise` and `inl` run at loads 0.7 and 1.3 (`calib` at 1.0 too).
 
 ## Set-up and test
 
@@ -91,12 +95,12 @@ gray2bin(code ^ start), with start 12'h000 for the even column and 12'hFFF for t
 | ramp | 4096 | VCG at VBC; RAMP falls at I_R / C_TOT; each counter counts while its comparator is high |
 | gap | 4 | codes registered, code_valid for one clock |
 | hold | 8 | RAMP holds its end; S_SMP connects the OTA input to RAMP |
-| calibrate | 128 | S_CAL on, S_PARK off: the OTA integrates onto C_CAL |
+| calibrate | 256 | S_CAL on, S_PARK off: the OTA integrates onto C_CAL |
 | gap | 4 | S_SMP still on while S_CAL opens |
 
-A frame is 4500 clocks (25.0 us). After a reset with acq = 1 (tied to the power-on reset),
-the first six calibration phases last 2816, 1568, 872, 488, 272 and 152 clocks, so that the
-OTA walks VCTRL down from VDDA. acq is sampled on every clock, in reset too, so the clock must
+A frame is 4628 clocks (25.7 us). After a reset with acq = 1 (tied to the power-on reset),
+the first six calibration phases last 5632, 3136, 1744, 976, 544 and 304 clocks, so that the
+OTA walks VCTRL down from VDDA (C_CAL is 80 pF). acq is sampled on every clock, in reset too, so the clock must
 run for four cycles while rst_n is low. With acq = 0 a reset keeps the lock.
 
 ## Layout of the repository

@@ -9,7 +9,9 @@ Fix: each main unit is two W=30 L=20 devices in series, the cascodes run in weak
 devices run at a V_OV of about 0.14 V rather than the planned 0.2 V, which buys output
 resistance for some current noise and matching.
 
-Still open: at ss_hot the output resistance falls below 1 GOhm under about 0.55 V, to
-0.58 GOhm at 0.45 V with load 1.3, because the cascode runs short of V_DS at 85 C. The
-`sink_output_resistance` row stays in `signoff/pending`. The `inl` bench, which carries this
-effect, reads 0.26 mV there, so the 1 GOhm budget is conservative.
+Still open: at ss_hot the output resistance falls below 1 GOhm under about 0.55 V, because
+the cascode runs short of V_DS at 85 C. With C_O at 40 pF the sink carries 1.35 times the
+current, and its output resistance falls in proportion, to 0.30 GOhm at ss_hot, load 1.3.
+The bow on the ramp follows the product of resistance and current, so the `inl` bench, which
+carries this effect, reads at most 0.21 mV over the corners and loads. The
+`sink_output_resistance` row stays in `signoff/pending`.
