@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist rtl setup pytest logic signoff test clean
 
-all: netlist rtl
+all: setup netlist rtl
 	signoff sim signoff/whiteslope.toml top --corner tt
 
 # SET-UP
