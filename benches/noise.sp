@@ -40,27 +40,15 @@ echo "t_frame = $t_frame" >> noise_parameters.txt
 echo "c_tot = $&c_tot" >> noise_parameters.txt
 echo "slope_d = $slope_d" >> noise_parameters.txt
 echo "temp_c = $&temp_c" >> noise_parameters.txt
+.endc
 
 * LOOP GAIN FROM A STEP OFF LOCK
 * K comes from the loop itself, as in the loop bench: the OTA's mirror pole and the charge
 * shared at S_SMP closing make gm T_CAL D / C_CAL read high.
-let start = $vic_lock + 0.020 / $slope_d
-set start = "$&start"
-let t_stop = 2 * $t_frame + $t_hold_end + $tclk
-set t_stop = "$&t_stop"
-alterparam vic = $start
-reset
-tran 5n $t_stop 0 50n
-let t_end = $t_hold_end
-set t_end = "$&t_end"
-meas tran bottom0 find v(ramp) at=$t_end
-let t_end = $t_frame + $t_hold_end
-set t_end = "$&t_end"
-meas tran bottom1 find v(ramp) at=$t_end
-let t_end = 2 * $t_frame + $t_hold_end
-set t_end = "$&t_end"
-meas tran bottom2 find v(ramp) at=$t_end
-let loop_gain = 1 - (bottom2 - bottom1) / (bottom1 - bottom0)
+.include $ROOT/benches/step.inc
+
+.control
+let loop_gain = 1 - $phase_ratio
 echo "loop_gain_k = $&loop_gain" >> noise_parameters.txt
 
 * CALIBRATION CAPACITOR
