@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl setup pytest logic signoff test clean
+.PHONY: all netlist rtl layout setup pytest logic signoff test clean
 
 all: setup netlist rtl
 	signoff sim signoff/whiteslope.toml top --corner tt
@@ -27,6 +27,19 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -q -x -n -s -r --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 0' -o build/netlist $<
+	@test -s $@
+
+# LAYOUT
+# Each layout/CELL.tcl draws its block in Magic and writes CELL.mag and CELL.gds into the
+# folder it is started in.
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/ws_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 	@test -s $@
 
 # LOGIC FOR CO-SIMULATION

@@ -192,7 +192,7 @@ T {near triode at 4 uA, holds about 0.28 V on the sink main devices} 1390 180 0 
 T {VPARK, QUARTER SCALE OF WS_VI} 1800 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -450 0 0 {name=RP1
 W=0.69
-L=33
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1880 -450 0 0 {name=l30 sig_type=std_logic lab=VDDA}
 T {R_S unit, four in series for 4x R_S} 1960 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2150 -450 0 0 {name=RP2
 W=0.69
-L=33
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 2130 -450 0 0 {name=l33 sig_type=std_logic lab=VDDA}
 T {as RP1} 2210 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 -450 0 0 {name=RP3
 W=0.69
-L=33
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 2380 -450 0 0 {name=l36 sig_type=std_logic lab=VDDA}
 T {as RP1} 2460 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2650 -450 0 0 {name=RP4
 W=0.69
-L=33
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -250,12 +250,12 @@ C {lab_pin.sym} 1920 -200 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 T {one ws_vi unit at a quarter of its current} 1990 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MN3
 L=2
-W=2.65
+W=4.4
 nf=1
 mult=1
-ad=0.7685 pd=5.88
-as=0.7685 ps=5.88
-nrd=0.1094 nrs=0.1094
+ad=1.276 pd=9.38
+as=1.276 ps=9.38
+nrd=0.0659 nrs=0.0659
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -265,4 +265,4 @@ C {lab_pin.sym} 1920 -30 0 1 {name=l44 sig_type=std_logic lab=VPARK}
 C {lab_pin.sym} 1880 0 0 0 {name=l45 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1920 30 0 1 {name=l46 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1920 0 0 1 {name=l47 sig_type=std_logic lab=VSSA}
-T {2.65 uA, a quarter of the nominal 10.6 uA} 1990 -20 0 0 0.2 0.2 {}
+T {4.4 uA, a quarter of the nominal 17.7 uA} 1990 -20 0 0 0.2 0.2 {}

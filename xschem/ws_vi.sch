@@ -9,14 +9,14 @@ C {ipin.sym} -200 -360 0 0 {name=p2 lab=VCTRL}
 C {opin.sym} -200 -320 0 0 {name=p3 lab=IOUT}
 C {sky130_fd_pr/res_high_po.sym} 100 -300 0 0 {name=RS
 W=0.69
-L=33
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 100 -330 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 100 -270 0 1 {name=l2 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 80 -300 0 0 {name=l3 sig_type=std_logic lab=VDDA}
-T {16 kOhm, 0.17 V at the nominal 10.6 uA} 160 -320 0 0 0.2 0.2 {}
+T {6.8 kOhm, 0.12 V at the nominal 17.7 uA: less degeneration lifts VCTRL at ss_cold} 160 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MP1
 L=1
 W=40
@@ -34,7 +34,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l4 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 120 30 0 1 {name=l5 sig_type=std_logic lab=IOUT}
 C {lab_pin.sym} 80 0 0 0 {name=l6 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 120 0 0 1 {name=l7 sig_type=std_logic lab=VDDA}
-T {one of four units, VCTRL 0.6 V at 10.6 uA} 190 -20 0 0 0.2 0.2 {}
+T {one of four units, VCTRL 0.62 V at 17.7 uA} 190 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 0 0 0 {name=MP2
 L=1
 W=40
