@@ -1,42 +1,11 @@
 """Whole-circuit bench: lock search with bench phases, then the circuit with its logic."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-def deck_text(source, header, netlist, extra=""):
-    """The bench deck with the corner's models and cells, and $ROOT resolved."""
-    lines = (ROOT / source).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    body = "\n".join(lines[1:])
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{extra}{body}\n"
-
-
-def run_deck(name, text, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600,
-                                env=dict(os.environ, ROOT=str(ROOT)))
-    output = log.read_text()
-    if result.returncode != 0:
-        raise RuntimeError(f"{deck} failed with exit code {result.returncode}, see {log}")
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise RuntimeError(f"{log}: cannot read {line.strip()!r}") from error
-    return figures, output
+from command import ROOT, deck_text, run_deck
 
 
 def main():

@@ -1,4 +1,4 @@
-* whiteslope top: whole circuit with its control logic, settle, dark and signal frames
+* whiteslope top: whole circuit with its control logic, a dark frame and a signal frame
 
 .include $ROOT/spice/ws_rampgen.spice
 .include $ROOT/spice/ws_top.spice
@@ -6,24 +6,22 @@
 .param load = 1.0
 
 * LOGIC START
-* The clock rises at half a clock and every clock after it, rst_n rises after ten clocks,
-* and the sequencer's reset phase starts on the fourth rising edge after that.
+* The logic's clock, made in tb/ws_ctrl_cosim.sv, rises at half a clock and every clock
+* after it. rst_n rises after ten clocks, and the sequencer's reset phase starts on the
+* fourth rising edge after that.
 .param t_release = {10.25 * tclk}
 .param t_start = {13.5 * tclk}
 
-* CLOCK, RESET AND ACQ
-vclk clk_drive 0 pulse(0 {vdd} {0.5 * tclk - 50p} 100p 100p {0.5 * tclk - 100p} {tclk})
-rclk clk_drive clk 50
-cclk clk 0 5f
+* RESET AND ACQ
 vrst rst_drive 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rst_drive rst_n 1k
 crst rst_n 0 5f
 racq acq 0 1k
 
 * CONTROL LOGIC
-aadc [clk rst_n acq CMP1 CMP0] [clk_d rst_d acq_d cmp1_d cmp0_d] to_logic
+aadc [rst_n acq CMP1 CMP0] [rst_d acq_d cmp1_d cmp0_d] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-actl [clk_d rst_d acq_d cmp1_d cmp0_d]
+actl [rst_d acq_d cmp1_d cmp0_d]
 + [phi_rst_d phi_ramp_d phi_smp_d phi_cal_d valid_d
 +  c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 +  c0_11 c0_10 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0] control
@@ -42,7 +40,7 @@ rphi_smp phi_smp_drive PHI_SMP 200
 rphi_cal phi_cal_drive PHI_CAL 200
 
 * COLUMN INPUTS: DARK, THEN 0.8 V BELOW
-.param t_signal = {t_start + 3 * t_frame + 100 * tclk}
+.param t_signal = {t_start + t_frame + 100 * tclk}
 vin0_source vin0_drive 0 pwl(0 1.30 {t_signal} 1.30 {t_signal + 1n} 0.50)
 vin1_source vin1_drive 0 pwl(0 1.25 {t_signal} 1.25 {t_signal + 1n} 0.45)
 rin0 vin0_drive VIN0 10k
@@ -56,7 +54,16 @@ cload RAMP 0 {20p * load}
 * vic is the locked VCTRL that benches/top_search.sp finds with bench phases. Icarus runs once
 * in an ngspice process, so the search can't share this deck's circuit.
 .ic v(xdut.xrampgen.vctrl) = {vic}
-.tran 5n {t_start + 4 * t_frame} 0 50n
+.tran 5n {t_start + 2 * t_frame} 0 50n
+
+* SAVED NODES
+* Only what the control block reads is kept, which holds memory to a few hundred MB.
+.save v(ramp) v(phi_rst) v(vdda) i(vdda)
+.save v(time_clock) v(time_frame) v(time_hold) v(time_ramp)
+.save v(code0_0) v(code0_1) v(code0_2) v(code0_3) v(code0_4) v(code0_5)
+.save v(code0_6) v(code0_7) v(code0_8) v(code0_9) v(code0_10) v(code0_11)
+.save v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5)
+.save v(code1_6) v(code1_7) v(code1_8) v(code1_9) v(code1_10) v(code1_11)
 
 .control
 set num_threads=1
@@ -70,9 +77,9 @@ let t_start = v(time_ramp)[0] - 260 * tclk
 * The logic's frame must start and repeat where the timing sources say, or the codes and
 * ramp ends below are read at the wrong times.
 meas tran phi_rst_rise when v(phi_rst)=0.9 rise=1
-meas tran phi_rst_third when v(phi_rst)=0.9 rise=3
+meas tran phi_rst_second when v(phi_rst)=0.9 rise=2
 let misalignment = abs(phi_rst_rise - t_start) / tclk
-let frame_error = abs(phi_rst_third - phi_rst_rise - 2 * t_frame) / tclk
+let frame_error = abs(phi_rst_second - phi_rst_rise - t_frame) / tclk
 if misalignment gt 0.5
   echo "frame start at $&phi_rst_rise, expected $&t_start"
   quit 1
@@ -84,7 +91,7 @@ end
 
 * CODES AND RAMP ENDS OF THE DARK AND SIGNAL FRAMES
 echo "" > codes.txt
-let frame = 2
+let frame = 0
 foreach frame_name dark signal
   let t_read = frame * t_frame + t_hold_end
   set t_read = "$&t_read"
@@ -107,8 +114,8 @@ foreach frame_name dark signal
 end
 
 * SUPPLY POWER OVER THE DARK AND SIGNAL FRAMES
-let t_from = t_start + 2 * t_frame
-let t_to = t_start + 4 * t_frame
+let t_from = t_start
+let t_to = t_start + 2 * t_frame
 set t_from = "$&t_from"
 set t_to = "$&t_to"
 meas tran supply_current avg i(vdda) from=$t_from to=$t_to

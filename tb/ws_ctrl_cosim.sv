@@ -1,16 +1,24 @@
-// ws_ctrl with one input and one output vector, for co-simulation under ngspice.
-`timescale 1ns / 1ps
+// ws_ctrl with its 180 MHz clock and one input and one output vector, for co-simulation under ngspice.
+`timescale 1ns / 100fs
 module ws_ctrl_cosim (
-    input  logic [4:0]  pins_in,   // clk rst_n acq cmp1 cmp0
+    input  logic [3:0]  pins_in,   // rst_n acq cmp1 cmp0
     output logic [28:0] pins_out   // phi_rst phi_ramp phi_smp phi_cal code_valid code1 code0
 );
+
+  // CLOCK
+  // The clock feeds the logic alone, so it is made here: an analog clock source would
+  // hold the transient to a few picoseconds at every edge for no analog node.
+  localparam realtime HALF_PERIOD = 2.7778;  // 5.5556 ns, as tclk in the benches
+  logic clk = 1'b0;
+
+  always #HALF_PERIOD clk = ~clk;
 
   logic [11:0] code0;
   logic [11:0] code1;
   logic        phi_rst, phi_ramp, phi_smp, phi_cal, code_valid;
 
   ws_ctrl control (
-      .clk       (pins_in[4]),
+      .clk       (clk),
       .rst_n     (pins_in[3]),
       .acq       (pins_in[2]),
       .cmp       (pins_in[1:0]),
