@@ -5,10 +5,11 @@ module ws_seq #(
     parameter int N_RAMP = 4096,
     parameter int N_HOLD = 8,
     parameter int N_CAL  = 256,
-    parameter int N_ACQ  = 6,
+    parameter int N_ACQ  = 7,
     // acquisition phases, the first in the lowest bits, each at most 1.8 times shorter than
     // the one before
-    parameter logic [6*13-1:0] ACQ_LEN = {13'd304, 13'd544, 13'd976, 13'd1744, 13'd3136, 13'd5632}
+    parameter logic [7*14-1:0] ACQ_LEN = {14'd332, 14'd597, 14'd1074, 14'd1932, 14'd3477,
+                                          14'd6258, 14'd11264}
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -33,16 +34,16 @@ module ws_seq #(
   } phase_t;
 
   phase_t      phase;
-  logic [12:0] timer;
+  logic [13:0] timer;
   logic [2:0]  acq_index;
   logic        acq_active;
 
   // CALIBRATION LENGTH OF THIS FRAME
-  logic [12:0] cal_length;
+  logic [13:0] cal_length;
   always_comb begin
-    cal_length = 13'(N_CAL);
+    cal_length = 14'(N_CAL);
     for (int index = 0; index < N_ACQ; index++)
-      if (acq_active && acq_index == 3'(index)) cal_length = ACQ_LEN[13*index+:13];
+      if (acq_active && acq_index == 3'(index)) cal_length = ACQ_LEN[14*index+:14];
   end
 
   // PHASE STATE MACHINE
@@ -58,27 +59,27 @@ module ws_seq #(
         START: begin
           acq_active <= acquire;
           phase      <= RESET;
-          timer      <= 13'(N_RST - 1);
+          timer      <= 14'(N_RST - 1);
         end
         RESET:
         if (timer == 0) begin
           phase <= GAP_RESET;
-          timer <= 13'(N_GAP - 1);
+          timer <= 14'(N_GAP - 1);
         end
         GAP_RESET:
         if (timer == 0) begin
           phase <= RAMP;
-          timer <= 13'(N_RAMP - 1);
+          timer <= 14'(N_RAMP - 1);
         end
         RAMP:
         if (timer == 0) begin
           phase <= GAP_RAMP;
-          timer <= 13'(N_GAP - 1);
+          timer <= 14'(N_GAP - 1);
         end
         GAP_RAMP:
         if (timer == 0) begin
           phase <= HOLD;
-          timer <= 13'(N_HOLD - 1);
+          timer <= 14'(N_HOLD - 1);
         end
         HOLD:
         if (timer == 0) begin
@@ -88,7 +89,7 @@ module ws_seq #(
         CAL:
         if (timer == 0) begin
           phase <= GAP_CAL;
-          timer <= 13'(N_GAP - 1);
+          timer <= 14'(N_GAP - 1);
           if (acq_active) begin
             if (acq_index == 3'(N_ACQ - 1)) acq_active <= 1'b0;
             else acq_index <= acq_index + 1'b1;
@@ -97,7 +98,7 @@ module ws_seq #(
         GAP_CAL:
         if (timer == 0) begin
           phase <= RESET;
-          timer <= 13'(N_RST - 1);
+          timer <= 14'(N_RST - 1);
         end
         default: phase <= START;
       endcase
@@ -122,6 +123,6 @@ module ws_seq #(
   end
 
   assign ramp_start = phase == GAP_RESET && timer == 0;
-  assign ramp_end   = phase == GAP_RAMP && timer == 13'(N_GAP - 1);
+  assign ramp_end   = phase == GAP_RAMP && timer == 14'(N_GAP - 1);
 
 endmodule

@@ -3,7 +3,7 @@
 module ws_ctrl_tb;
 
   localparam int N_CAL = 256;
-  int ACQ_LEN[6] = '{5632, 3136, 1744, 976, 544, 304};
+  int ACQ_LEN[7] = '{11264, 6258, 3477, 1932, 1074, 597, 332};
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -123,15 +123,15 @@ module ws_ctrl_tb;
 
     // ACQUISITION AFTER POWER-ON: acq falls as rst_n rises
     power_on(1'b1, 1'b1);
-    repeat (8) next_codes(even, odd);
+    repeat (9) next_codes(even, odd);
     @(negedge phi_cal);
     @(posedge clk);
     @(negedge clk);
-    for (int index = 0; index < 6; index++)
+    for (int index = 0; index < 7; index++)
       if (cal_lengths.size() <= index || cal_lengths[index] != ACQ_LEN[index])
         fail($sformatf("acquisition phase %0d has %0d clocks, expected %0d", index,
                        cal_lengths.size() > index ? cal_lengths[index] : -1, ACQ_LEN[index]));
-    if (cal_lengths.size() < 7 || cal_lengths[6] != N_CAL) fail("no normal phase after acquisition");
+    if (cal_lengths.size() < 8 || cal_lengths[7] != N_CAL) fail("no normal phase after acquisition");
 
     // WARM RESET KEEPS THE LOCK
     power_on(1'b0, 1'b0);
