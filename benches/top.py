@@ -14,8 +14,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # LOCK SEARCH
-    search, _ = run_deck("top_search", deck_text("benches/top_search.sp", header, netlist),
-                         folder)
+    search, _ = run_deck("lock_search", deck_text("benches/lock_search.sp", header, netlist,
+                                                  ".param load = 1.0\n"), folder)
     if "vctrl_search" not in search:
         raise RuntimeError("lock search printed no vctrl_search")
     print(f"vctrl_search = {search['vctrl_search']:.6f}")

@@ -1,24 +1,24 @@
-* whiteslope window: locked VCTRL against the OTA's 52 dB output range
-
-.include $ROOT/spice/ws_rampgen.spice
-.include $ROOT/benches/frame.inc
-.param vin0 = 1.3 vin1 = 1.25
-.include $ROOT/benches/search.inc
+* whiteslope window: the OTA's 52 dB output range against the locked VCTRL
 
 * OTA COPY WITH ITS OUTPUT SWEPT
 * The copy is biased by a ws_bias copy and balanced at the target, as in calibration.
 .param inn_offset = 0
-xwbias VDDA 0 IBIAS_W VBN_W VBP_W VBC_W VPARK_W ws_bias
+vdda VDDA 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
 iwbias bias_supply IBIAS_W 1u
 rwbias bias_supply IBIAS_W 100meg
+xwbias VDDA 0 IBIAS_W VBN_W VBP_W VBC_W VPARK_W ws_bias
 xwota VDDA 0 VBP_W wtgt winn wout ws_ota
 vwtgt wtgt 0 0.4
 vwinn winn 0 {0.4 + inn_offset}
 vwout wout 0 0.6
 
 .control
+set num_threads=1
+
 * OUTPUT CURRENT AT TWO INPUT OFFSETS
-let sweep_end = v(vdda)[0] - 0.02
+op
+let sweep_end = v(vdda) - 0.02
 set sweep_end = "$&sweep_end"
 alterparam inn_offset = -0.25m
 reset
@@ -33,15 +33,14 @@ let output_conductance = abs(deriv({$low_plot}.current_low))
 let gain_db = db(gm / output_conductance)
 meas dc range_low when gain_db=52 rise=1
 meas dc range_high when gain_db=52 fall=last
-let margin_low = $vic_lock - range_low
-let margin_high = range_high - $vic_lock
+let margin_low = $vctrl_lock - range_low
+let margin_high = range_high - $vctrl_lock
 let margin = margin_low
 if margin_high lt margin_low
   let margin = margin_high
 end
 echo "ota_range_low_v = $&range_low"
 echo "ota_range_high_v = $&range_high"
-echo "vctrl_lock_v = $vic_lock"
 echo "vctrl_margin_v = $&margin"
 .endc
 
