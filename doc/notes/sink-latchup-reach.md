@@ -2,7 +2,7 @@
 
 The first ws_sink layout drew each main device as one W=30 L=20 finger, the units in one
 row 30 um tall, with the guard ring around the block as the only substrate tap. Magic's full
-rules gave 31 errors (Magic DRC on the first build of `layout/ws_sink.tcl`):
+rules flagged 41 areas (Magic DRC on the first build of `layout/ws_sink.tcl`):
 
 - 19 of LU.2 (N-diffusion farther than 15 um from a P-tap). Magic grows each tap contact by
   15 um in x and y. A 30 um diffusion between taps above and below leaves its middle about
