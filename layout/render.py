@@ -35,12 +35,12 @@ def render(cell, root="."):
         if any(word in (layer.name or "").lower() for word in HIDDEN):
             layer.visible = False
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
-    height = max(200, int(WIDTH * box.height() / max(box.width(), 1e-9)))
+    box = view.active_cellview().cell.dbbox()
+    box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
+    height = max(100, round(WIDTH * box.height() / box.width()))
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    view.save_image_with_options(target, WIDTH, height, 1, 1, 1)
+    view.save_image_with_options(target, WIDTH, height, 1, 1, 1, box, False)
     return target
 
 
