@@ -42,10 +42,10 @@ set devices {
     p 26   2    CG_ON_B   VCG     VBC
     n 25.5 2    CG_ON     VBC     VCG
     n 26.5 1    CGOFF_ON  VCG     VSSA
-    p 38   0.42 CAL_ON_B  VCTRL   OTA_OUT
-    p 39   0.42 PARK_ON_B OTA_OUT VPARK
-    n 38.5 0.42 CAL_ON    VCTRL   OTA_OUT
-    n 39.5 0.42 PARK_ON   OTA_OUT VPARK
+    p 39   0.42 CAL_ON_B  VCTRL   OTA_OUT
+    p 40   0.42 PARK_ON_B OTA_OUT VPARK
+    n 39.5 0.42 CAL_ON    VCTRL   OTA_OUT
+    n 40.5 0.42 PARK_ON   OTA_OUT VPARK
 }
 
 # NETS
@@ -59,9 +59,9 @@ set nets {
     PHI_RST - 0 - 14.3  bottom
     VBC     1 - 0 25.3  top
     VCG     2 - 1 25.95 top
-    VCTRL   1 - 0 38.05 top
-    OTA_OUT 0 - 1 38.75 top
-    VPARK   1 - 0 39.5  top
+    VCTRL   1 - 0 39.05 top
+    OTA_OUT 0 - 1 39.75 top
+    VPARK   1 - 0 40.5  top
 }
 
 # Break-before-make pair: input inverter, a NOR and two inverters on each side. Side A
@@ -92,9 +92,9 @@ pair 1  PHI_SMP  SMP_B  SMPG_M   SMP_ON  SMP_ON_B  SMP_FB  TGTG_M   TGT_ON   TGT
 pair 16 PHI_RAMP RAMP_B CGG_M    CG_ON   CG_ON_B   CG_FB   CGOFFG_M CGOFF_ON CGOFF_ON_B CGOFF_FB
 pair 29 PHI_CAL  CAL_B  CALG_M   CAL_ON  CAL_ON_B  CAL_FB  PARKG_M  PARK_ON  PARK_ON_B  PARK_FB
 
-set taps {0 15 28 41}
+set taps {0 15 28 42}
 set x_left -0.8
-set x_right 41.8
+set x_right 42.8
 
 # PLACEMENT
 # PMOS gates are contacted below the diffusion and NMOS gates above it, both facing the
