@@ -1,6 +1,3 @@
-# Drawn with the kit's cap_mim_m3_1 and cap_mim_m3_2 generators, then flattened so that
-# the block is one cell with no generated subcells beside it in build/layout.
-
 set units 64                ;# C_CAL = units x 2.5 pF
 set side 24.85              ;# capm and cap2m side, um
 
@@ -110,6 +107,7 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 # PORTS
+# The block is flattened so that no generated subcell lies beside it in build/layout.
 flatten ws_ccal
 load ws_ccal
 box values 0 0 0 0

@@ -1,20 +1,12 @@
-# Drawn with the kit's nfet_01v8 and pfet_01v8 generators, then flattened so that the
-# block is one cell with no generated subcells beside it in build/layout.
-#
-# One row of PMOS over one row of NMOS, every device a single finger. Each terminal
-# leaves on metal1 straight into its channel: PMOS drains and sources up into the P
-# channel, NMOS ones down into the N channel, and all gates into the gate channel
-# between the rows. Channel tracks are metal2, one row of them per track number in
-# the net table, and nets that use more than one channel, or leave the block, run
-# vertically on metal3 at the x given in the table.
-
-set pitch 1.0            ;# device slot, um
+# HEIGHTS
+# PMOS drains end at 0 and NMOS drains start at y_nmos. The gate contact of a W=2 NMOS
+# reaches 2.39 um above its drain and stays 0.3 um clear of the last gate track.
 set track 0.42           ;# metal2 track pitch, um
-
-# Heights: PMOS drain tops at 0, NMOS drain bottoms at y_nmos
 set y_p_channel 0.55     ;# first P track
 set y_gate 2.8           ;# first gate track, below 0
+set p_tracks 3
 set gate_tracks 5
+set n_tracks 2
 set y_nmos [expr {-($y_gate + ($gate_tracks - 1) * $track + 0.3 + 2.39)}]
 set y_n_channel [expr {$y_nmos - 0.55}]
 
@@ -49,6 +41,11 @@ set devices {
 }
 
 # NETS
+# One row of PMOS over one row of NMOS, every device a single finger. Each terminal
+# leaves on metal1 straight into a channel of metal2 tracks, PMOS drains and sources up
+# into the P channel, NMOS ones down into the N channel and all gates into the gate
+# channel between the rows. A net that uses more than one channel, or leaves the block,
+# rises on metal3 at the x given here.
 # name P-track gate-track N-track metal3-x pin
 set nets {
     VTOP    1 - - 11.6  top
@@ -138,9 +135,9 @@ foreach {net p g n x pin} $nets {
     set pins($net) $pin
 }
 
-# Last P track and first N track bound the supply rails.
-set y_vdda [expr {[track_y p 2] + 0.46}]
-set y_vssa [expr {[track_y n 1] - 0.46}]
+# The outermost track of each drain channel bounds its supply rail.
+set y_vdda [expr {[track_y p [expr {$p_tracks - 1}]] + 0.46}]
+set y_vssa [expr {[track_y n [expr {$n_tracks - 1}]] - 0.46}]
 set y_top [expr {$y_vdda + 1.5}]
 set y_bottom [expr {$y_vssa - 1.5}]
 
@@ -232,6 +229,7 @@ foreach x $taps {
 }
 
 # PORTS
+# The block is flattened so that no generated subcell lies beside it in build/layout.
 # Supplies are labelled on their rails, every other port on the end of its metal3 riser.
 flatten ws_switch
 load ws_switch
