@@ -25,8 +25,9 @@ The `ccal` bench reads the capacitance between VCTRL and VDDA at 10 kHz.
 
 Magic adds 7.8 pF of wiring between VCTRL and VDDA. About 6 pF of it is the metal3 to metal4
 and metal4 to metal5 overlap inside the MIM units, which its extraction counts on top of the
-devices although the capm and cap2m top plates stand between those layers. The extracted
-figure therefore reads about 4% high.
+devices although the capm and cap2m top plates stand between those layers. A single unit
+extracted by Magic with and without its MIM layers shows the same 126 fF of wiring, of which
+94 fF is that overlap. The extracted figure therefore reads about 4% high.
 
 The row holds the drawn array between 141 pF, the schematic's value at the low MIM corner,
 which bounds the C_CAL share of the ramp-end noise, and 189 pF, 5% above the schematic's
