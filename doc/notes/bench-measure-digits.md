@@ -7,5 +7,6 @@ A measure named `ramp` also replaced the node vector of RAMP in the plot, so lat
 read a constant.
 
 Fix: the bench takes the difference as a vector first and measures that, under a name that
-is no node's. The result (0.34 uV at tt, schematic) moved by less than 1% with reltol
+is no node's. The result (0.34 uV at tt on the schematic, from `signoff sim
+signoff/ws_switch.toml switch --schematic`) moved by less than 1% with reltol
 tightened to 1e-6 or the time step cut to 0.2 ns.

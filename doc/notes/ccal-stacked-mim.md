@@ -16,7 +16,9 @@ with 60 and 32 units (a partial top row) and stayed clean and connected.
 
 ## Capacitance
 
-The `ccal` bench reads the capacitance between VCTRL and VDDA at 10 kHz.
+The `ccal` bench reads the capacitance between VCTRL and VDDA at 10 kHz. The schematic
+figures come from `signoff sim signoff/ws_ccal.toml ccal --schematic`, the extracted ones
+from `signoff run signoff/ws_ccal.toml`.
 
 | netlist | tt | ss (cap high) | ff (cap low) |
 |---|---|---|---|
