@@ -1,7 +1,7 @@
 # Measured values keep seven digits
 
 The first `switch` bench measured V(VTOP) and V(RAMP) at the end of the reset phase and
-printed their difference, which read exactly 0 at every corner. ngspice keeps a `meas`
+printed their difference, which read exactly 0 at tt. ngspice keeps a `meas`
 result to seven significant digits, so two levels near 1.4 V differ only in steps of 1 uV.
 A measure named `ramp` also replaced the node vector of RAMP in the plot, so later lines
 read a constant.
