@@ -12,7 +12,7 @@ WIDTH = 640
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                       "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Implants, markers and text layers only cover the drawing.
+# Implants, markers and text only clutter a picture this small.
 HIDDEN = ("nsdm", "psdm", "hvtp", "lvtn", "npc", "areaid", "boundary", "text",
           "pin", "label", "prbndry", "mask", "cfom", "nsm")
 

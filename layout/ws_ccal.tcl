@@ -11,7 +11,7 @@ set rows [expr {($units + $columns - 1) / $columns}]
 set h [expr {$side / 2.0}]
 
 proc area {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
 }
 
 proc rect {layer x1 y1 x2 y2} {
