@@ -1,5 +1,5 @@
 CELLS   := ws_bias ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp
-CONFIGS := signoff/whiteslope.toml
+CONFIGS := signoff/whiteslope.toml signoff/ws_switch.toml signoff/ws_ccal.toml signoff/ws_sink.toml
 RTL     := rtl/ws_gray_counter.sv rtl/ws_sync.sv rtl/ws_seq.sv rtl/ws_ctrl.sv
 PYTHON  ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -61,8 +61,16 @@ build/rtl/ws_ctrl_tb.vvp: $(RTL) tb/ws_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s ws_ctrl_tb $(RTL) tb/ws_ctrl_tb.sv
 
-signoff: netlist rtl setup
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# The configurations run side by side, each into a log of its own, printed in order.
+signoff: netlist rtl layout setup
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: pytest logic signoff
 	@echo "---- signoff/pending ----"
