@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout setup pytest logic signoff test clean
+.PHONY: all netlist rtl layout setup pytest logic signoff test crossings clean
 
 all: setup netlist rtl
 	signoff sim signoff/whiteslope.toml top --corner tt
@@ -75,6 +75,23 @@ signoff: netlist rtl layout setup
 test: pytest logic signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# CROSSINGS
+# Each block's shortest bench at the corners beyond the lock that the ranges allow, run
+# outside CI. doc/crossings.md records what they read.
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := ota sink comp charge calib loop window acquire
+
+crossings: netlist rtl setup
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  ( for bench in $(CROSSING_BENCHES); do \
+	      signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.log 2>&1 \
+	        || echo "$$corner $$bench: signoff sim exited with $$?"; \
+	    done ) & \
+	done; wait
+	@cat build/crossings/*.log | grep -E '^row '
 
 clean:
 	rm -rf build

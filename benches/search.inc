@@ -73,6 +73,8 @@ reset
 tran 5n $t_search 0 20n
 meas tran bottom find v(ramp) at=$t_hold_end
 let step = $guess3 - $guess2
+let slope_d = $slope_d
+* A third guess already at lock leaves too small a step for a new slope: keep the last.
 if abs(step) gt 1e-4
   let slope_d = (bottom - $bottom2) / step
 end
