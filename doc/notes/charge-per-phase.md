@@ -14,3 +14,13 @@ At lock, VCTRL stays within about 0.06 V of VPARK over the corners and loads, wh
 lock by about C_OUT x 0.06 V x D / (K C_CAL), about 1 mV with C_CAL = 80 pF. The `calib`
 rows carry that cost and are met. The row stays in `signoff/pending` until the OTA output
 node is smaller or the park follows the load.
+
+## With the resized OTA
+
+The OTA for the fifth corner has W=200 L=1 drain segments on both sides of OUT, which hold
+about 250 fF there. The bench reads 85 fC at tt and 167 fC at ff_hot, where VPARK sits near
+0.97 V and the preset of 0.3 V is 0.67 V away (schematic, full run of the resized core). At
+lock VCTRL stays within about 0.1 V of VPARK, and the 280 pF C_CAL takes the charge, so the
+calib rows read -0.54 to -0.07 mV over the corners and loads. The row stays pending: it
+asks for 4 fC at presets 0.3 V away from the park, which no OTA with the output range of
+`vctrl-window-ff-hot.md` can meet without a park that follows VCTRL itself.

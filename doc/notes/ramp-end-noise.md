@@ -26,3 +26,19 @@ The row stays in `signoff/pending` with its best figure. The levers left are a s
 reaches below shot noise within the ramp's headroom, and a narrower spread of K (an OTA tail
 current that partly follows I_VI), since both noise terms grow with K and the spread forces
 K high at ff_cold to keep it above the stability limit at ss_hot, load 1.3.
+
+## Met after the resize for the fifth corner
+
+Two more attempts, both kept, brought the row under its limit:
+
+4. C_O from 40 to 80 pF as stacked capm and cap2m units (the same area), with R_S shortened
+   to hold VCTRL inside the OTA's range. The ramp term at ff_cold, load 0.7, fell from 80 to
+   about 53 uV: the sink now carries 1.6 times the current through the same devices, so its
+   noise sits near full shot noise of a larger C_TOT.
+5. C_CAL from 80 to 280 pF (stacked, 112 units) with the OTA tail at 4 uA, which keeps the
+   loop gain between 0.31 and 0.89 with 256-clock phases. The C_CAL term fell to about
+   47 uV. A run at 160 pF with 128-clock phases read 88.5 uV at ff_cold, load 0.7
+   (ramp 52.7, C_CAL 71.2, K 0.64).
+
+The full run of signoff/whiteslope.toml on the schematic now reads 46.7 to 78.1 uV over the
+five corners and loads 0.7 and 1.3, worst at ff_cold, load 0.7 (estimate from .noise).

@@ -15,3 +15,12 @@ current, and its output resistance falls in proportion, to 0.30 GOhm at ss_hot, 
 The bow on the ramp follows the product of resistance and current, so the `inl` bench, which
 carries this effect, reads at most 0.21 mV over the corners and loads. The
 `sink_output_resistance` row stays in `signoff/pending`.
+
+## With C_O at 80 pF
+
+The sink now carries 4.4 uA at nominal load through the same devices, and its knee moves up
+to 0.30 V at ss_hot, load 1.3 (sink_headroom). The least output resistance from 1.35 to
+0.45 V falls to 0.050 GOhm there and reads 0.050 to 0.36 GOhm over the corners and loads
+(schematic, full run). The ramp's INL, which carries the effect, reads 0.06 to 0.16 mV
+against 0.98 mV. Larger main devices would lower the knee but raise the sink's noise, which
+the noise row cannot spare; the row stays pending.
