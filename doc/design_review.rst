@@ -129,3 +129,71 @@ Second review
        1.4 V at tt, so a bank of them would matter.
      - ``inl`` bench with that load.
      - Not built yet. Listed in ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review reads it, with ``.ci/run`` on a clean clone
+and runs at conditions that CI did not cover, among them ff at 1.98 V and 85 C. Results are
+from the full run of ``signoff/whiteslope.toml`` on the schematic at commit d59f086 unless
+the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at this commit
+   * - S1
+     - At ff, 1.98 V, 85 C the locked VCTRL (0.95 V at load 0.7) sat above the lvt OTA's
+       52 dB range (0.31 to 0.70 V), and the ramp end settled 60 mV low at load 0.7 and
+       20 mV low at load 1.3.
+     - serious
+     - The OTA pair is a standard-threshold pfet_01v8 with its well on TAIL, which lifts
+       the ceiling to 1.11 V at ff_hot; a wider NMOS load stack keeps the floor at 0.19 V
+       at ss_cold; R_S is shortened to L=14. The lock gains ff_hot as a fifth corner.
+     - Every locked row at ff_hot; ``window`` (row ``vctrl_window``) at five corners and
+       loads 0.7 and 1.3.
+     - Met. ``vctrl_window`` reads 0.14 V at worst (ss_cold, load 1.3, and ff_hot, load
+       0.7); ``bottom_error`` reads -0.54 mV at ff_hot, load 0.7.
+   * - S2
+     - Ramp-end noise missed at ff_cold (116 uV) and at ff, 1.98 V, 85 C (119 uV), where
+       K is high or the OTA works at its range edge. K spanned 0.31 to 0.87.
+     - serious
+     - C_O 80 pF and C_CAL 280 pF as stacked capm and cap2m arrays, OTA tail 4 uA. A tail
+       part that follows I_R narrowed the K spread from 2.9 to 2.2 in a trial and was not
+       kept (a port on ws_sink and ws_ota for about 5% of noise).
+     - ``noise`` at five corners, loads 0.7 and 1.3 (estimate from .noise); ``loop`` for K.
+     - Met on the schematic: 46.7 to 78.1 uV, worst at ff_cold, load 0.7. K spans 0.31
+       (ss_hot, load 1.3) to 0.89 (ff_cold, load 0.7). Extracted core not run yet.
+   * - S3
+     - CI took 39 minutes on 8 cores; the top bench alone took 30 minutes of one core and
+       3.2 GB a corner, and a window run about 5 minutes.
+     - serious
+     - The top bench makes its 180 MHz clock inside the co-simulation wrapper, runs the two
+       frames it reads and saves only the nodes it reads; the window bench sweeps an OTA
+       copy in a deck of its own; the configurations run side by side.
+     - ``.ci/run`` wall time on a clean clone, and the budget table in ``doc/ci-budget.md``.
+     - The top bench takes 30 s at tt and 170 MB; a window run 24 s. Wall time is in the
+       budget table.
+   * - S4
+     - The bank load is one linear capacitor, while ws_comp's RAMP-side capacitance moves
+       from 8.6 to 29 fF over the ramp and about 40 fF near its trip; with half of C_L as
+       such inputs the bow is of the order of 10 mV, and the slope depends on the image.
+     - serious
+     - Not built yet at this commit.
+     - ``inl`` and ``top`` on a bank load built from ws_comp's C(V); a half-bright row.
+     - Open, listed in ``signoff/pending`` as ``comparator-bank-load``.
+   * - S5
+     - Acquisition from a discharged C_CAL was shown on no transistors.
+     - serious
+     - ``acquire`` bench: ws_ctrl runs in Icarus after a power-on with acq high, and its
+       phase edges drive the core from VCTRL = VDDA through the seven acquisition phases
+       and five normal ones. The fixed 4 uA tail is kept, so the OTA needs no start-up.
+     - Rows ``acquisition`` (last ramp end within 8 mV) and ``acquisition_phases`` (at most
+       16) at five corners and loads 0.7 and 1.3.
+     - Met: the ramp end enters 8 mV after 6 to 8 phases and ends within -0.87 to -0.01 mV.
