@@ -5,25 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from command import ROOT, deck_text, run_deck
+from command import ROOT, TCLK, deck_text, logic_edges, rising_edges, run_deck
 
-sys.path.insert(0, str(ROOT))
-from meas.acquire import calibration_starts, read_phase_edges  # noqa: E402
-
-RTL = ["rtl/ws_gray_counter.sv", "rtl/ws_sync.sv", "rtl/ws_seq.sv", "rtl/ws_ctrl.sv",
-       "tb/ws_ctrl_phases.sv"]
-TCLK = 5.5556e-9
 T_EDGE = 200e-12
-
-
-def logic_edges(folder):
-    """Phase edges that ws_ctrl gives after a power-on with acq high."""
-    program = folder / "phases.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "ws_ctrl_phases",
-                    *(str(ROOT / source) for source in RTL)], check=True)
-    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
-                            check=True)
-    return read_phase_edges(result.stdout.splitlines())
 
 
 def pwl_sources(edges):
@@ -51,9 +35,9 @@ def main():
 
     # SCHEDULE FROM THE LOGIC
     edges = logic_edges(folder)
-    starts = calibration_starts(edges)
-    if len(starts) < 9:
-        raise RuntimeError(f"the logic gave {len(starts)} calibration phases, expected 12")
+    starts = rising_edges(edges, "phi_cal")
+    if len(starts) < 17:
+        raise RuntimeError(f"the logic gave {len(starts)} calibration phases, expected 17")
     t_stop = starts[-1] + TCLK
     (folder / "acquire_phases.inc").write_text(
         pwl_sources(edges) + f".param t_stop = {t_stop:.6e}\n")

@@ -6,12 +6,16 @@
 .include $ROOT/benches/search.inc
 
 .control
-* LOCK FROM NEAR THE SEARCHED VCTRL
-* Five frames: four calibration phases take a 2 mV start error below 0.1 mV at K = 0.55.
-set frames = 5
+* LOCK FROM 5 MV OFF THE SEARCHED VCTRL
+* The loop, not the open-loop search, must bring the ramp end in: eight calibration phases
+* take a 5 mV start error below 0.3 mV at the smallest loop gain (0.33), and a loop of the
+* wrong sign runs away.
+set frames = 9
 let t_stop = ($frames - 1) * $t_frame + $t_hold_end + $tclk
 set t_stop = "$&t_stop"
-alterparam vic = $vic_lock
+let start = $vic_lock + 0.005 / $slope_d
+set start = "$&start"
+alterparam vic = $start
 reset
 tran 5n $t_stop 0 50n
 

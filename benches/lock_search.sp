@@ -7,6 +7,7 @@
 
 .control
 echo "vctrl_search = $vic_lock"
+echo "slope_search = $slope_d"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-"""Whole-circuit bench: lock search with bench phases, then the circuit with its logic."""
+"""Whole-circuit bench: lock search with bench phases, then the circuit with its logic off lock."""
 
 import os
 import subprocess
@@ -18,15 +18,21 @@ def main():
                                                   ".param load = 1.0\n"), folder)
     if "vctrl_search" not in search:
         raise RuntimeError("lock search printed no vctrl_search")
+    if "slope_search" not in search or not search["slope_search"] > 0:
+        raise RuntimeError("lock search printed no positive slope_search")
     print(f"vctrl_search = {search['vctrl_search']:.6f}")
 
-    # WHOLE CIRCUIT WITH ITS LOGIC
-    start = f".param vic = {search['vctrl_search']:.6f}\n"
+    # WHOLE CIRCUIT WITH ITS LOGIC, 5 MV OFF LOCK
+    start = f".param vic = {search['vctrl_search'] + 0.005 / search['slope_search']:.6f}\n"
     figures, output = run_deck("top", deck_text("benches/top.sp", header, netlist, start),
                                folder)
     for line in output.splitlines():
         if line.startswith("bottom error,"):
             print(line)
+    # Icarus cannot step back when ngspice rejects a time step after a logic event; the
+    # spans, read from both columns, show whether a code was taken at the wrong clock.
+    reversals = sum("time reversal" in line for line in output.splitlines())
+    print(f"cosim_time_reversals = {reversals}")
     for name in ("bottom_error_mv", "analog_power_mw"):
         if name not in figures:
             raise RuntimeError(f"top deck printed no {name}")

@@ -1,4 +1,4 @@
-* whiteslope top: whole circuit with its control logic, a dark frame and a signal frame
+* whiteslope top: whole circuit with its control logic from 5 mV off lock, then a dark frame and a signal frame
 
 .include $ROOT/spice/ws_rampgen.spice
 .include $ROOT/spice/ws_top.spice
@@ -40,7 +40,7 @@ rphi_smp phi_smp_drive PHI_SMP 200
 rphi_cal phi_cal_drive PHI_CAL 200
 
 * COLUMN INPUTS: DARK, THEN 0.8 V BELOW
-.param t_signal = {t_start + t_frame + 100 * tclk}
+.param t_signal = {t_start + 3 * t_frame + 100 * tclk}
 vin0_source vin0_drive 0 pwl(0 1.30 {t_signal} 1.30 {t_signal + 1n} 0.50)
 vin1_source vin1_drive 0 pwl(0 1.25 {t_signal} 1.25 {t_signal + 1n} 0.45)
 rin0 vin0_drive VIN0 10k
@@ -50,11 +50,13 @@ rin1 vin1_drive VIN1 10k
 xdut VDDA 0 VTOP VTGT IBIAS VIN0 VIN1 PHI_RST PHI_RAMP PHI_SMP PHI_CAL RAMP CMP0 CMP1 ws_top
 cload RAMP 0 {20p * load}
 
-* START NEAR LOCK
-* vic is the locked VCTRL that benches/top_search.sp finds with bench phases. Icarus runs once
-* in an ngspice process, so the search can't share this deck's circuit.
+* START 5 MV OFF LOCK
+* vic lies 5 mV of ramp end above the locked VCTRL that benches/lock_search.sp finds with
+* bench phases, so that the loop, not the search, brings the ramp end in over two frames
+* before the dark frame; a loop of the wrong sign runs away. Icarus runs once in an ngspice
+* process, so the search can't share this deck's circuit.
 .ic v(xdut.xrampgen.vctrl) = {vic}
-.tran 5n {t_start + 2 * t_frame} 0 50n
+.tran 5n {t_start + 4 * t_frame} 0 50n
 
 * SAVED NODES
 * Only what the control block reads is kept, which holds memory to a few hundred MB.
@@ -77,9 +79,9 @@ let t_start = v(time_ramp)[0] - 260 * tclk
 * The logic's frame must start and repeat where the timing sources say, or the codes and
 * ramp ends below are read at the wrong times.
 meas tran phi_rst_rise when v(phi_rst)=0.9 rise=1
-meas tran phi_rst_second when v(phi_rst)=0.9 rise=2
+meas tran phi_rst_third when v(phi_rst)=0.9 rise=3
 let misalignment = abs(phi_rst_rise - t_start) / tclk
-let frame_error = abs(phi_rst_second - phi_rst_rise - t_frame) / tclk
+let frame_error = abs(phi_rst_third - phi_rst_rise - 2 * t_frame) / tclk
 if misalignment gt 0.5
   echo "frame start at $&phi_rst_rise, expected $&t_start"
   quit 1
@@ -91,7 +93,7 @@ end
 
 * CODES AND RAMP ENDS OF THE DARK AND SIGNAL FRAMES
 echo "" > codes.txt
-let frame = 0
+let frame = 2
 foreach frame_name dark signal
   let t_read = frame * t_frame + t_hold_end
   set t_read = "$&t_read"
@@ -114,8 +116,8 @@ foreach frame_name dark signal
 end
 
 * SUPPLY POWER OVER THE DARK AND SIGNAL FRAMES
-let t_from = t_start
-let t_to = t_start + 2 * t_frame
+let t_from = t_start + 2 * t_frame
+let t_to = t_start + 4 * t_frame
 set t_from = "$&t_from"
 set t_to = "$&t_to"
 meas tran supply_current avg i(vdda) from=$t_from to=$t_to

@@ -1,4 +1,4 @@
-set units 112               ;# C_CAL = units x 2.5 pF
+set units 104               ;# C_CAL = units x 2.5 pF
 set side 24.85              ;# capm and cap2m side, um
 
 # cap2m sits this far left of capm, so that the metal4 of the capm bottom-plate contact

@@ -23,15 +23,20 @@ def read_phase_edges(lines):
     return edges
 
 
-def calibration_starts(edges):
-    """Times at which phi_cal rises."""
-    starts = []
+PHASES = ("phi_rst", "phi_ramp", "phi_smp", "phi_cal")
+
+
+def rising_edges(edges, phase):
+    """Times at which a phase (phi_rst, phi_ramp, phi_smp or phi_cal) rises."""
+    index = PHASES.index(phase)
+    times = []
     previous = 0
-    for time, _, _, _, cal in edges:
-        if cal and not previous:
-            starts.append(time)
-        previous = cal
-    return starts
+    for edge in edges:
+        level = edge[1 + index]
+        if level and not previous:
+            times.append(edge[0])
+        previous = level
+    return times
 
 
 def phases_to_lock(errors_mv, band_mv=BAND_MV):

@@ -8,8 +8,8 @@ module ws_seq #(
     parameter int N_ACQ  = 7,
     // acquisition phases, the first in the lowest bits, each at most 1.8 times shorter than
     // the one before
-    parameter logic [7*14-1:0] ACQ_LEN = {14'd332, 14'd597, 14'd1074, 14'd1932, 14'd3477,
-                                          14'd6258, 14'd11264}
+    parameter logic [7*14-1:0] ACQ_LEN = {14'd389, 14'd699, 14'd1258, 14'd2264, 14'd4075,
+                                          14'd7334, 14'd13200}
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -3,7 +3,7 @@
 module ws_ctrl_phases;
 
   localparam realtime HALF_PERIOD = 2.7778;  // 5.5556 ns, as tclk in the benches
-  localparam int      FRAMES = 12;           // seven acquisition frames and five normal ones
+  localparam int      FRAMES = 17;           // seven acquisition frames and ten normal ones
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;

@@ -3,7 +3,7 @@
 module ws_ctrl_tb;
 
   localparam int N_CAL = 256;
-  int ACQ_LEN[7] = '{11264, 6258, 3477, 1932, 1074, 597, 332};
+  int ACQ_LEN[7] = '{13200, 7334, 4075, 2264, 1258, 699, 389};
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;

@@ -27,7 +27,7 @@ def test_no_ramp_ends_fails():
         acquire.phases_to_lock([])
 
 
-def test_phase_edges_in_seconds_and_calibration_starts():
+def test_phase_edges_in_seconds_and_rising_edges():
     edges = acquire.read_phase_edges([
         "75.0006 1 0 0 0",
         "1497.2342 0 0 0 0",
@@ -38,7 +38,11 @@ def test_phase_edges_in_seconds_and_calibration_starts():
         "111209.2230 0 0 1 1",
     ])
     assert edges[0] == pytest.approx((75.0006e-9, 1, 0, 0, 0))
-    assert acquire.calibration_starts(edges) == pytest.approx([24341.8614e-9, 111209.2230e-9])
+    assert acquire.rising_edges(edges, "phi_cal") == pytest.approx([24341.8614e-9, 111209.2230e-9])
+    assert acquire.rising_edges(edges, "phi_rst") == pytest.approx([75.0006e-9])
+    assert acquire.rising_edges(edges, "phi_smp") == pytest.approx([24297.4166e-9])
+    with pytest.raises(ValueError):
+        acquire.rising_edges(edges, "phi_hold")
 
 
 @pytest.mark.parametrize("lines", [
