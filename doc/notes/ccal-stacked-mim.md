@@ -1,6 +1,6 @@
 # Stacked MIM units of C_CAL
 
-Each of the 112 units of ws_ccal is a cap_mim_m3_1 with a cap_mim_m3_2 drawn over it by the
+Each of the 104 units of ws_ccal is a cap_mim_m3_1 with a cap_mim_m3_2 drawn over it by the
 kit's generators. The shared metal4 is VCTRL, metal3 below and metal5 above are VDDA. Every
 generated unit brings its own bottom-plate contact strip, metal4 on the right of the capm
 unit and metal4 with metal5 on the right of the cap2m unit. The cap2m unit is therefore
@@ -22,17 +22,17 @@ from `signoff run signoff/ws_ccal.toml`.
 
 | netlist | tt | ss (cap high) | ff (cap low) |
 |---|---|---|---|
-| schematic | 280.0 pF | 314.6 pF | 247.3 pF |
-| extracted layout | 293.7 pF | 328.3 pF | 261.0 pF |
+| schematic | 260.0 pF | 292.1 pF | 229.6 pF |
+| extracted layout | 272.7 pF | 304.8 pF | 242.4 pF |
 
-Magic adds about 14 pF of wiring between VCTRL and VDDA (7.8 pF with the first array of 64
+Magic adds about 13 pF of wiring between VCTRL and VDDA (7.8 pF with the first array of 64
 units). About 6 pF of it is the metal3 to metal4
 and metal4 to metal5 overlap inside the MIM units, which its extraction counts on top of the
 devices although the capm and cap2m top plates stand between those layers. A single unit
 extracted by Magic with and without its MIM layers shows the same 126 fF of wiring, of which
 94 fF is that overlap. The extracted figure therefore reads about 4% high.
 
-The row holds the drawn array between 247 pF, the schematic's value at the low MIM corner,
-which bounds the C_CAL share of the ramp-end noise, and 330 pF, 5% above the schematic's
+The row holds the drawn array between 229 pF, the schematic's value at the low MIM corner,
+which bounds the C_CAL share of the ramp-end noise, and 307 pF, 5% above the schematic's
 value at the high corner, which bounds the loss of loop gain at ss_hot. The limits follow
 C_CAL and must move with it.
