@@ -134,8 +134,8 @@ foreach unit $pair_units {
 set pair_right $x
 set pair_left [lindex $columns 0 0]
 
-set pair_top [expr {$pair_w / 2.0}]
-set pair_bottom [expr {-$pair_w / 2.0}]
+# The L=1 drain segments are contacted over half their width, because the contact
+# strip beside each gate is wiring capacitance on OUT and DIODE.
 foreach gate $gates {
     lassign $gate x l side
     set contact [expr {$side eq "A" ? "top" : "bottom"}]
@@ -264,6 +264,7 @@ rect nwell [expr {[lindex $tail_x 0] - 1.8}] [expr {$y_tail - 1.6}] [expr {$x_vd
 # NMOS CASCODE SEGMENTS
 # The L=1 drain segments of the mirror load: four groups of eight fingers, A B B A, each
 # group a diffusion of its own, N2 on the outer columns and the drain columns shared.
+# They are contacted over 60% of the finger, for the same reason as in the pair.
 set y_ptap1 [expr {$y_pair_well_bottom - 1.0}]
 set casc_top [expr {$y_ptap1 - 1.3}]
 set y_casc [expr {$casc_top - $cascode_w / 2.0}]
