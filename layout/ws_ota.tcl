@@ -103,11 +103,6 @@ proc place {kind w l nf contact x y {coverage 100}} {
     return [list [expr {$y + [dict get $d strip_low]}] [expr {$y + [dict get $d strip_high]}]]
 }
 
-proc gate_strip {x l strip} {
-    lassign $strip y1 y2
-    rect metal1 [expr {$x - $l / 2.0 + 0.02}] $y1 [expr {$x + $l / 2.0 - 0.02}] $y2
-}
-
 load ota_draft -silent
 
 # INPUT PAIR
@@ -187,11 +182,6 @@ foreach net {T PA PB DA DB} {
 foreach side {A B} sign {1 -1} {
     lassign $strip($side) y1 y2
     set y_gate_bus($side) [expr {$sign > 0 ? $y2 + 0.3 : $y1 - 0.3}]
-    foreach gate $gates {
-        lassign $gate x l s
-        if {$s ne $side} continue
-        gate_strip $x $l $strip($side)
-    }
     for {set k 0} {$k + 1 < [llength $gates]} {incr k} {
         lassign [lindex $gates $k] x1 l1 s1
         lassign [lindex $gates [expr {$k + 1}]] x2 l2 s2
@@ -199,7 +189,6 @@ foreach side {A B} sign {1 -1} {
             rect metal1 [expr {$x1 - $l1 / 2.0 + 0.02}] $y1 [expr {$x2 + $l2 / 2.0 - 0.02}] $y2
         }
         if {$s1 eq $side && $l1 == 8} {
-            rect metal1 [expr {$x1 - 0.18}] $y1 [expr {$x1 + 0.18}] $y2
             rect metal1 [expr {$x1 - 0.18}] [expr {min($y1, $y_gate_bus($side))}] \
                 [expr {$x1 + 0.18}] [expr {max($y2, $y_gate_bus($side))}]
             via1 $x1 $y_gate_bus($side)

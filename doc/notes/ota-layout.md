@@ -69,6 +69,11 @@ The layout is lower than the schematic, whose drain areas are those of single W=
 although 45.5 fF of wiring is added. Most of OUT is the devices: the gate overlap and
 junctions of the two W=200 L=1 drain segments.
 
+With both drawn blocks listed as [[cell]] layouts in a copy of the whiteslope configuration
+(not committed), `signoff sim ... charge --corner ss_cold` reads 103.7 fC per phase, against
+116.2 fC from `signoff sim signoff/whiteslope.toml charge --corner ss_cold`, where every
+block is simulated from its schematic. The charge row stays far from its 4 fC.
+
 The extracted OTA was also run through a copy of the `ota` bench of the whiteslope
 configuration, without its tail probe (see below), at all five corners. Against the
 schematic, gm differs by at most 0.5% (34.2 against 34.2 uS at tt), the 52 dB output range by
