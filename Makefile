@@ -1,5 +1,6 @@
 CELLS   := ws_bias ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp
-CONFIGS := signoff/whiteslope.toml signoff/ws_switch.toml signoff/ws_ccal.toml signoff/ws_sink.toml
+CONFIGS := signoff/whiteslope.toml signoff/ws_switch.toml signoff/ws_ccal.toml signoff/ws_sink.toml \
+           signoff/ws_ota.toml signoff/ws_vi.toml
 RTL     := rtl/ws_gray_counter.sv rtl/ws_sync.sv rtl/ws_seq.sv rtl/ws_ctrl.sv
 PYTHON  ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

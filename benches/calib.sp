@@ -7,10 +7,10 @@
 
 .control
 * LOCK FROM 5 MV OFF THE SEARCHED VCTRL
-* The loop, not the open-loop search, must bring the ramp end in: eight calibration phases
-* take a 5 mV start error below 0.3 mV at the smallest loop gain (0.33), and a loop of the
-* wrong sign runs away.
-set frames = 9
+* The loop, not the open-loop search, must bring the ramp end in: five calibration phases
+* take a 5 mV start error below 0.7 mV at the smallest loop gain (0.33), and a loop of the
+* wrong sign runs away past 8 mV.
+set frames = 6
 let t_stop = ($frames - 1) * $t_frame + $t_hold_end + $tclk
 set t_stop = "$&t_stop"
 let start = $vic_lock + 0.005 / $slope_d

@@ -20,12 +20,12 @@ xota vdda 0 vbp inp inn out ws_ota
 .control
 set num_threads=1
 
-* TAIL HEADROOM AT BALANCE
+* TAIL AT BALANCE
+* Only the voltage across the tail is read: device parameters are not reachable in the
+* extracted netlist.
 op
 let tail_vsd = v(vdda) - v(xota.tail)
-let tail_vdsat = abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
-let headroom = tail_vsd - tail_vdsat
-echo "ota_tail_headroom_v = $&headroom"
+echo "ota_tail_vsd_v = $&tail_vsd"
 
 * DIRECTION AND SLOPE
 * i(vout) is the current the OTA pushes out of OUT.

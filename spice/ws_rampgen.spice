@@ -23,11 +23,7 @@ xcout RAMP VSSA ws_cout
 * A net keeps its estimate until every block on it is drawn and extracted.
 cw_ramp RAMP VSSA 1p
 cw_vtop VTOP VSSA 100f
-cw_inn OTA_INN VSSA 30f
-cw_out OTA_OUT VSSA 20f
-cw_vctrl VCTRL VSSA 60f
 cw_vpark VPARK VSSA 40f
-cw_iin IIN VSSA 40f
 cw_vbc VBC VSSA 60f
 cw_vbn VBN VSSA 150f
 cw_vbp VBP VSSA 150f
