@@ -197,3 +197,63 @@ the entry says otherwise.
      - Rows ``acquisition`` (last ramp end within 8 mV) and ``acquisition_phases`` (at most
        16) at five corners and loads 0.7 and 1.3.
      - Met: the ramp end enters 8 mV after 6 to 8 phases and ends within -0.87 to -0.01 mV.
+
+Review of the resized core
+--------------------------
+
+The changes for S1, S2, S3 and S5 (new OTA pair and load, shorter R_S, stacked C_O and C_CAL,
+seven acquisition phases, the top bench's clock, the acquisition bench) were read against the
+specification by a reviewer with no part in them, on the schematic, before the OTA and the
+V-to-I branch were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at this commit
+   * - T1
+     - ``top`` and ``calib`` started at the lock that the open-loop search finds, so a loop
+       of the wrong sign passed them: with the OTA inputs swapped, ``top`` read 0.046 mV at
+       tt and ``calib`` -1.71 mV at tt, load 1.0.
+     - serious
+     - Both start 5 mV of ramp end off lock; ``calib`` reads after five phases, ``top``
+       after two and three. A start from power-on in ``top`` locked but lost its codes to
+       time reversals of the Icarus shim (``doc/notes/top-bench-power-on.md``).
+     - Faults ``ota_inputs_swapped_top`` (row ``function_typical``) and
+       ``ota_inputs_swapped_calib`` (row ``bottom_error``).
+     - Both caught in the full run; the healthy rows stay within 1.5 mV.
+   * - T2
+     - During the first acquisition phase at ff, OTA_OUT sits at VCTRL = VDDA while the
+       pair's well is on TAIL, about 1.4 V: the drain-to-well junction of the output-side
+       drain segment is forward biased by up to 0.5 V for about 10 us. In silicon that
+       junction is the emitter of a vertical PNP, which BSIM does not model.
+     - minor
+     - None yet. A well on VDDA for the drain segments removes the bias but collapses the
+       gain at ff_hot (peak 53.6 dB, range 0.28 to 0.80 V, OTA block run), so it was not
+       kept. The PNP takes the current to the substrate, which pulls VCTRL down, the way
+       acquisition moves it. A start from VPARK in the first reset, or a clamp on
+       OTA_OUT, would remove it and needs a change of ws_switch and its review.
+     - ``acquire`` at ff_hot and ff_cold.
+     - Open: acquisition locks in 6 to 8 phases on the schematic, which models the junction
+       as a diode to TAIL only.
+   * - T3
+     - The ``acquire`` bench read only 11 phases against a row that allows 16, and the
+       schedule moved VCTRL 0.63 V in its first phase at ss_cold (3.1 uA into 313 pF), short
+       of the plan's 0.7 V, and less with 3 sigma of tail mismatch.
+     - minor
+     - The bench reads 17 frames. The acquisition phases are 1.17 times longer (13200 down
+       to 389 clocks), and C_CAL is 260 pF.
+     - ``acquisition`` and ``acquisition_phases`` at five corners, loads 0.7 and 1.3.
+     - Met: 5 to 8 phases on the full run.
+   * - T4
+     - The README described the first cut (six acquisition phases from 5632 clocks,
+       C_CAL 80 pF, four corners, noise not met).
+     - minor
+     - Rewritten from the full run.
+     - Reading the README against ``spec/table.md`` of the run.
+     - Done.
