@@ -303,7 +303,7 @@ spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 }
 C {lab_pin.sym} 220 -70 0 1 {name=l65 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 180 -100 0 0 {name=l66 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 180 -100 0 0 {name=l66 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 220 -130 0 1 {name=l67 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 220 -100 0 1 {name=l68 sig_type=std_logic lab=TP}
 T {PMOS pair: LVT in its own well at TP for headroom at 1.62 V} 160 -40 0 0 0.15 0.15 {}
@@ -321,7 +321,7 @@ spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 }
 C {lab_pin.sym} 480 -70 0 1 {name=l69 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 440 -100 0 0 {name=l70 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 440 -100 0 0 {name=l70 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 480 -130 0 1 {name=l71 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 480 -100 0 1 {name=l72 sig_type=std_logic lab=TP}
 T {PMOS pair: matched to MP1} 420 -40 0 0 0.15 0.15 {}
@@ -411,7 +411,7 @@ spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 }
 C {lab_pin.sym} 220 170 0 1 {name=l89 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 180 200 0 0 {name=l90 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 180 200 0 0 {name=l90 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 220 230 0 1 {name=l91 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 220 200 0 1 {name=l92 sig_type=std_logic lab=VSSA}
 T {NMOS pair: weak inversion at 1 uA, 4 um2 for matching} 160 260 0 0 0.15 0.15 {}
@@ -429,7 +429,7 @@ spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 }
 C {lab_pin.sym} 480 170 0 1 {name=l93 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 440 200 0 0 {name=l94 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 440 200 0 0 {name=l94 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 480 230 0 1 {name=l95 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 480 200 0 1 {name=l96 sig_type=std_logic lab=VSSA}
 T {NMOS pair: matched to MN1} 420 260 0 0 0.15 0.15 {}
@@ -630,3 +630,74 @@ C {lab_pin.sym} 1740 500 0 0 {name=l138 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 1780 530 0 1 {name=l139 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1780 500 0 1 {name=l140 sig_type=std_logic lab=VSSA}
 T {gain stage, fast pull-down for the falling OUT edge} 1720 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 800 0 0 {name=MF1
+L=0.9
+W=2
+nf=1
+mult=1
+ad=0.58 pd=4.58
+as=0.58 ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+}
+C {lab_pin.sym} 220 770 0 1 {name=l141 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 180 800 0 0 {name=l142 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 220 830 0 1 {name=l143 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 220 800 0 1 {name=l144 sig_type=std_logic lab=VSSA}
+T {INN follower: native, in saturation from 0.4 to 1.4 V at every corner} 160 860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 460 800 0 0 {name=MF2
+L=0.9
+W=2
+nf=1
+mult=1
+ad=0.58 pd=4.58
+as=0.58 ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+}
+C {lab_pin.sym} 480 770 0 1 {name=l145 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 800 0 0 {name=l146 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 480 830 0 1 {name=l147 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 480 800 0 1 {name=l148 sig_type=std_logic lab=VSSA}
+T {RAMP follower, matched to MF1: 1.2 fF on RAMP in either state, 4.5 mV sigma} 420 860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MN13
+L=2
+W=1
+nf=1
+mult=1
+ad=0.29 pd=2.58
+as=0.29 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+}
+C {lab_pin.sym} 740 770 0 1 {name=l149 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 700 800 0 0 {name=l150 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 740 830 0 1 {name=l151 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 740 800 0 1 {name=l152 sig_type=std_logic lab=VSSA}
+T {follower sink 1 uA (VBN unit)} 680 860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 800 0 0 {name=MN14
+L=2
+W=1
+nf=1
+mult=1
+ad=0.29 pd=2.58
+as=0.29 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+}
+C {lab_pin.sym} 1000 770 0 1 {name=l153 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 960 800 0 0 {name=l154 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1000 830 0 1 {name=l155 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1000 800 0 1 {name=l156 sig_type=std_logic lab=VSSA}
