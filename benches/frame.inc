@@ -19,11 +19,15 @@ rin1 vin1_drive VIN1 10k
 
 * RAMP GENERATOR, TWO COLUMNS AND THE BANK LOAD
 xgen VDDA 0 VTOP VTGT IBIAS PHI_RST PHI_RAMP PHI_SMP PHI_CAL RAMP VBN VBP ws_rampgen
-xcomp0 VDDA 0 RAMP VIN0 VBN VBP CMP0 ws_comp
-xcomp1 VDDA 0 RAMP VIN1 VBN VBP CMP1 ws_comp
+xcomp0 VDDA 0 RAMP_COL0 VIN0 VBN VBP CMP0 ws_comp
+xcomp1 VDDA 0 RAMP_COL1 VIN1 VBN VBP CMP1 ws_comp
+* The bank's C(V) sweep reads the columns' INP currents here.
+vsense0 RAMP RAMP_COL0 0
+vsense1 RAMP RAMP_COL1 0
 ccmp0 CMP0 0 5f
 ccmp1 CMP1 0 5f
-cload RAMP 0 {20p * load}
+.include $ROOT/benches/bank.inc
+cwire RAMP 0 {20p * load - bank_columns * bank_mean}
 
 * START OF THE LOCK SEARCH
 .param vic = 0.6

@@ -50,7 +50,12 @@ rin1 vin1_drive VIN1 10k
 
 * WHOLE CIRCUIT AND THE BANK LOAD
 xdut VDDA 0 VTOP VTGT IBIAS VIN0 VIN1 PHI_RST PHI_RAMP PHI_SMP PHI_CAL RAMP CMP0 CMP1 ws_top
-cload RAMP 0 {20p * load}
+* The bank's C(V) tables were written into this folder by the lock search deck of the same run.
+* The bank follows column 0: a dark frame at 1.30 V, then a flat bright frame at 0.50 V.
+.include bank_table.spice
+bbank_image bank_image 0 V = '(1.30 - v(vin0_drive)) / 0.80'
+.include $ROOT/benches/bank_load.inc
+cwire RAMP 0 {20p * load - bank_columns * bank_mean}
 
 * START NEAR LOCK
 * vic is the locked VCTRL that benches/top_search.sp finds with bench phases. Icarus runs once

@@ -1,0 +1,24 @@
+* whiteslope inl_bright: one locked ramp of a flat bright frame for the best-fit line
+
+.include $ROOT/spice/ws_rampgen.spice
+.include $ROOT/benches/frame.inc
+.param vin0 = 0.5 vin1 = 0.5 bank_bright = 1
+.option reltol = 1e-4
+.include $ROOT/benches/search.inc
+
+.control
+* ONE RAMP AT LOCK
+let t_stop = $t_hold_end - 10 * $tclk
+set t_stop = "$&t_stop"
+alterparam vic = $vic_lock
+reset
+tran 1n $t_stop $t_ramp_on 2n
+wrdata ramp.txt v(ramp)
+let t_end = $t_stop - $tclk
+set t_end = "$&t_end"
+meas tran bottom find v(ramp) at=$t_end
+let bottom_mv = 1000 * (bottom - 0.4)
+echo "inl_bottom_error_mv = $&bottom_mv"
+.endc
+
+.end
