@@ -665,7 +665,7 @@ C {lab_pin.sym} 480 770 0 1 {name=l145 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 440 800 0 0 {name=l146 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 480 830 0 1 {name=l147 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 480 800 0 1 {name=l148 sig_type=std_logic lab=VSSA}
-T {RAMP follower, matched to MF1: 1.2 fF on RAMP in either state, 4.5 mV sigma} 420 860 0 0 0.15 0.15 {}
+T {RAMP follower matched to MF1: W/L 2/0.9 keeps 1.2 fF on RAMP, offset near the PMOS pair's} 420 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MN13
 L=2
 W=1
