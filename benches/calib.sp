@@ -17,7 +17,7 @@ let start = $vic_lock + 0.005 / $slope_d
 set start = "$&start"
 alterparam vic = $start
 reset
-tran 5n $t_stop 0 50n
+tran 5n $t_stop 0 100n
 
 let frame = 0
 while frame lt $frames

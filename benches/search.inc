@@ -18,15 +18,18 @@ set t_hold_end = "$&t_hold_end"
 set t_frame = "$&t_frame"
 let t_search = t_hold_end + tclk
 set t_search = "$&t_search"
+let t_search_half = t_half + 10 * tclk
+set t_search_half = "$&t_search_half"
 let guess = v(vdda) - 1.2
 set guess0 = "$&guess"
 
 * FIRST GUESS
 * The drop over the second quarter of the ramp, times four, stands for the whole drop, so
-* that a ramp that crashes into the rail still gives a usable slope.
+* that a ramp that crashes into the rail still gives a usable slope. The first two guesses
+* stop at mid-ramp, since they read nothing later.
 alterparam vic = $guess0
 reset
-tran 5n $t_search 0 20n
+tran 5n $t_search_half 0 100n
 meas tran quarter find v(ramp) at=$t_quarter
 meas tran half find v(ramp) at=$t_half
 meas tran top find v(ramp) at=$t_ramp_on
@@ -41,7 +44,7 @@ set guess1 = "$&guess1"
 * SECOND GUESS
 alterparam vic = $guess1
 reset
-tran 5n $t_search 0 20n
+tran 5n $t_search_half 0 100n
 meas tran quarter find v(ramp) at=$t_quarter
 meas tran half find v(ramp) at=$t_half
 let drop1 = 4 * (quarter - half)
@@ -60,7 +63,7 @@ set guess2 = "$&guess2"
 * THIRD AND FOURTH GUESSES, FROM THE RAMP END ITSELF
 alterparam vic = $guess2
 reset
-tran 5n $t_search 0 20n
+tran 5n $t_search 0 100n
 meas tran bottom find v(ramp) at=$t_hold_end
 let slope_d = -($slope) * $target
 let guess3 = $guess2 + (0.4 - bottom) / slope_d
@@ -70,7 +73,7 @@ set guess3 = "$&guess3"
 
 alterparam vic = $guess3
 reset
-tran 5n $t_search 0 20n
+tran 5n $t_search 0 100n
 meas tran bottom find v(ramp) at=$t_hold_end
 let step = $guess3 - $guess2
 let slope_d = $slope_d
