@@ -185,9 +185,16 @@ the entry says otherwise.
        from 8.6 to 29 fF over the ramp and about 40 fF near its trip; with half of C_L as
        such inputs the bow is of the order of 10 mV, and the slope depends on the image.
      - serious
-     - Not built yet at this commit.
-     - ``inl`` and ``top`` on a bank load built from ws_comp's C(V); a half-bright row.
-     - Open, listed in ``signoff/pending`` as ``comparator-bank-load``.
+     - ws_comp takes both inputs through native source followers (nfet_03v3_nvt), so
+       RAMP sees one gate whose source follows it in either state. Every frame bench builds
+       the comparator share of the bank (258 columns) from the C(V) of its own two columns
+       in the same run, the wire share linear.
+     - Rows ``comp_input_flatness``, ``comp_image_charge``, ``inl_bright`` and
+       ``bank_dark_shift`` (half-bright frame, at most 0.5 LSB); ``inl`` and ``top`` on the
+       bank load.
+     - Met. The old comparator on this load read 6.2 mV of INL in a dark frame and moved
+       the dark columns by -5.2 and -9.3 LSB in a half-bright frame (tt, load 0.7); the new
+       one reads 1.20 to 1.33 fF in both states and a shift of 0 LSB.
    * - S5
      - Acquisition from a discharged C_CAL was shown on no transistors.
      - serious
