@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist rtl layout setup pytest logic signoff test crossings clean
 
-all: setup netlist rtl
+all: setup netlist rtl layout
 	signoff sim signoff/whiteslope.toml top --corner tt
 
 # SET-UP
