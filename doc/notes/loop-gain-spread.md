@@ -16,5 +16,8 @@ gm D, but temperature, the resistor corner and C_CAL stay. It was not kept: it a
 to ws_sink and to ws_ota and a self-biased branch whose start-up must be shown, for about 5%
 of ramp-end noise at the same stability margin.
 
-Instead C_CAL and the fixed tail set K: with 280 pF and 4 uA, K runs from 0.31 (ss_hot,
-load 1.3, phase ratio 0.69) to 0.89 (ff_cold, load 0.7).
+Instead C_CAL and the fixed tail set K. With 280 pF and 4 uA, K ran from 0.31 (ss_hot, load
+1.3, phase ratio 0.69) to 0.89 (ff_cold, load 0.7), and a mismatch run of the OTA's gm at
+ss_hot (sigma 6.2%) put the ratio at 0.748 at 3 sigma. C_CAL is therefore 260 pF: on the
+drawn core the ratio reads 0.676 at ss_hot, load 1.3, and 0.090 at ff_cold, load 0.7 (K 0.32
+to 0.91, run of `.ci/run` at commit 5d617c4).
