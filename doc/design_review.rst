@@ -136,7 +136,8 @@ Review of the first cut
 The landed first cut was read as a design review reads it, with ``.ci/run`` on a clean clone
 and runs at conditions that CI did not cover, among them ff at 1.98 V and 85 C. Results are
 from the full run of ``signoff/whiteslope.toml`` on the schematic at commit d59f086 unless
-the entry says otherwise.
+the entry says otherwise; the CI run of 6a79917, on the drawn core, reads noise 47 to 79 uV,
+a window margin of 0.140 V and acquisition in 5 to 8 phases.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +179,9 @@ the entry says otherwise.
        frames it reads and saves only the nodes it reads; the window bench sweeps an OTA
        copy in a deck of its own; the configurations run side by side.
      - ``.ci/run`` wall time on a clean clone, and the budget table in ``doc/ci-budget.md``.
-     - The top bench takes 30 s at tt and 170 MB; a window run 24 s. Wall time is in the
-       budget table.
+     - ``.ci/run`` took 27.3 minutes on a clean clone of 6a79917, with the drawn core, the
+       bank load and the fifth corner; the top bench takes 75 s a corner and a window run
+       30 s (``doc/ci-budget.md``).
    * - S4
      - The bank load is one linear capacitor, while ws_comp's RAMP-side capacitance moves
        from 8.6 to 29 fF over the ramp and about 40 fF near its trip; with half of C_L as

@@ -43,7 +43,7 @@ of milliamps.
 ## Results
 
 The figures below were printed by `signoff run signoff/whiteslope.toml` in `.ci/run` on a
-clean clone of commit 5d617c4 (2026-12-22). In that run the core that the specification names
+clean clone of commit 6a79917 (2026-12-22). In that run the core that the specification names
 (ws_switch, ws_ota, ws_vi, ws_sink and ws_ccal) is simulated from its extracted layout, and
 ws_bias, ws_cout and the two ws_comp columns from their schematics, so signoff calls every
 row "met on the schematic". `signoff/pending` lists every row not met yet. Noise is an

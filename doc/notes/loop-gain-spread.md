@@ -20,4 +20,4 @@ Instead C_CAL and the fixed tail set K. With 280 pF and 4 uA, K ran from 0.31 (s
 1.3, phase ratio 0.69) to 0.89 (ff_cold, load 0.7), and a mismatch run of the OTA's gm at
 ss_hot (sigma 6.2%) put the ratio at 0.748 at 3 sigma. C_CAL is therefore 260 pF: on the
 drawn core the ratio reads 0.676 at ss_hot, load 1.3, and 0.090 at ff_cold, load 0.7 (K 0.32
-to 0.91, run of `.ci/run` at commit 5d617c4).
+to 0.91, run of `.ci/run` at commit 6a79917).
