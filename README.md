@@ -37,7 +37,7 @@ of milliamps.
 | calibration capacitor C_CAL | 260 pF, stacked capm and cap2m, VCTRL on the middle plate |
 | ramp current I_R | 3.8 to 5.2 uA over corners and loads; the V-to-I branch carries 4 I_R |
 | OTA | standard-threshold PMOS pair with its well on its tail, 4 uA, 52 dB from about 0.2 V to 1.1 V |
-| loop gain K | 0.33 (ss_hot, load 1.3) to 0.96 (ff_cold, load 0.7), 256-clock phases |
+| loop gain K | 0.32 (ss_hot, load 1.3) to 0.91 (ff_cold, load 0.7), 256-clock phases |
 | supply | 1.62 to 1.98 V, 0 to 85 C |
 
 ## Results
