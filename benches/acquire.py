@@ -47,7 +47,8 @@ def main():
                       for index, start in enumerate(starts))
     echoes = "\n".join(f"let error_{index} = 1000 * (end_{index} - 0.4)\n"
                        f"echo \"ramp_end_{index} = $&error_{index}\"" for index in range(len(starts)))
-    reads += f"\nmeas tran vctrl_end find v(xgen.vctrl) at={t_stop:.6e}\n{echoes}\n"
+    reads += (f"\nmeas tran vctrl_end find v(xgen.vctrl) at={t_stop:.6e}\n"
+              f"echo \"vctrl_end = $&vctrl_end\"\n{echoes}\n")
     text = deck_text("benches/acquire.sp", header, netlist)
     if "run\n.endc" not in text:
         raise RuntimeError("benches/acquire.sp has no 'run' at the end of its control block")
@@ -60,8 +61,9 @@ def main():
             raise RuntimeError(f"acquire deck printed no {name}")
         errors.append(figures[name])
     (folder / "ramp_ends.txt").write_text("".join(f"{error:.6f}\n" for error in errors))
-    if "vctrl_end" in figures:
-        print(f"acq_vctrl_end_v = {figures['vctrl_end']:.4f}")
+    if "vctrl_end" not in figures:
+        raise RuntimeError("acquire deck printed no vctrl_end")
+    print(f"acq_vctrl_end_v = {figures['vctrl_end']:.4f}")
 
     # PHASES TO LOCK
     result = subprocess.run([sys.executable, str(ROOT / "meas" / "acquire.py"),

@@ -8,7 +8,7 @@
 .control
 * LOCK FROM 5 MV OFF THE SEARCHED VCTRL
 * The loop, not the open-loop search, must bring the ramp end in: five calibration phases
-* take a 5 mV start error below 0.7 mV at the smallest loop gain (0.33), and a loop of the
+* take a 5 mV start error below 0.8 mV at the smallest loop gain (0.32), and a loop of the
 * wrong sign runs away past 8 mV.
 set frames = 6
 let t_stop = ($frames - 1) * $t_frame + $t_hold_end + $tclk
