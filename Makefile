@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout setup pytest logic signoff test crossings clean
+.PHONY: all netlist rtl layout setup pytest logic reset flow signoff test crossings clean
 
 all: setup netlist rtl layout
 	signoff sim signoff/whiteslope.toml top --corner tt
@@ -61,6 +61,14 @@ logic: build/rtl/ws_ctrl_tb.vvp
 build/rtl/ws_ctrl_tb.vvp: $(RTL) tb/ws_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s ws_ctrl_tb $(RTL) tb/ws_ctrl_tb.sv
+
+reset:
+	$(PYTHON) benches/reset.py --out build/reset
+
+# LOGIC THROUGH THE STOCK FLOW
+# ORFS works in build/flow, never in $(FLOW_HOME). The run starts afresh each time.
+flow:
+	$(PYTHON) benches/flow.py build/flow
 
 # The configurations run side by side, each into a log of its own, printed in order.
 signoff: netlist rtl layout setup

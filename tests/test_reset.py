@@ -1,0 +1,76 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import reset  # noqa: E402
+
+
+def run_reset(rtl, out):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "reset.py"), "--rtl", str(rtl),
+                           "--out", str(out)], capture_output=True, text=True)
+
+
+def unknown_outputs(stdout):
+    counts = re.findall(r"^unknown_outputs = (\d+)$", stdout, re.MULTILINE)
+    assert len(counts) == 1, stdout
+    return int(counts[0])
+
+
+def test_the_design_has_no_unknown_output(tmp_path):
+    result = run_reset(ROOT / "rtl", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert unknown_outputs(result.stdout) == 0
+
+
+@pytest.mark.parametrize("source, reset_line", [
+    ("ws_ctrl.sv", "      code_valid <= 1'b0;\n"),
+    ("ws_seq.sv", "      phi_cal  <= 1'b0;\n"),
+])
+def test_a_missing_output_reset_is_caught(tmp_path, source, reset_line):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    text = (rtl / source).read_text()
+    assert text.count(reset_line) == 1
+    (rtl / source).write_text(text.replace(reset_line, ""))
+
+    result = run_reset(rtl, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    # The bit stays unknown through the reset in both runs, at both edges of each clock.
+    assert unknown_outputs(result.stdout) >= 2 * 2 * (180 - 4)
+
+
+def test_missing_rtl_fails(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    (rtl / "ws_seq.sv").unlink()
+    result = run_reset(rtl, tmp_path / "out")
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    (rtl / "ws_sync.sv").write_text("module ws_sync (\n")
+    result = run_reset(rtl, tmp_path / "out")
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+def test_a_run_cut_short_fails():
+    text = "acq 1: 200 clock edges checked, 0 code_valid pulses\nunknown output bits: 0\n"
+    with pytest.raises(reset.ResetTestError):
+        reset.read_run(text, 1)
+    with pytest.raises(reset.ResetTestError):
+        reset.read_run(text + "reset test complete\n", 1)
+
+
+def test_a_garbled_summary_fails():
+    with pytest.raises(reset.ResetTestError):
+        reset.read_run("unknown output bits: many\nreset test complete\n", 0)

@@ -84,6 +84,7 @@ make            # netlists the cells and runs the whole circuit with its logic a
 make layout     # draws the core in Magic into build/layout
 make test       # pytest, the logic test, then signoff run on every configuration, side by side
 make crossings  # each block's shortest bench beyond the locked corners, outside CI
+make flow       # ws_ctrl through the stock OpenROAD flow in build/flow, timed at slow and fast
 ```
 
 Both `make` and `make test` install the Python packages they need (numpy, pytest,
