@@ -95,7 +95,8 @@ which prints `signoff/pending` at its end.
 
 ngspice 45 with d_cosim, xschem 3.4, Magic 8.3, netgen, KLayout (its Python module renders
 the layout pictures), Icarus Verilog 13, Python 3 with numpy, pytest and matplotlib, and the
-SKY130 kit under `$PDK_ROOT`. The project needs `signoff`, its sign-off command: only a last
+SKY130 kit under `$PDK_ROOT`. The logic flow runs OpenROAD-flow-scripts from `$FLOW_HOME`
+(OpenROAD 26Q2, Yosys 0.69 with its slang frontend). The project needs `signoff`, its sign-off command: only a last
 line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`.
 
