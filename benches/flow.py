@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 WORK_FOLDERS = ("logs", "objects", "reports", "results")
 STAGE = "sky130hd/ws_ctrl/base"
+PERIOD_NS = 5.5556
 
 # The slow corner is timed with the kit's largest wire RC and the fast one with its smallest.
 CORNERS = {
@@ -87,7 +88,19 @@ def read_timing(text, corner):
             figures[name] = float(match.group(1))
         except ValueError as error:
             raise FlowError(f"{corner}: cannot read {match.group(0)!r}") from error
+    # OpenSTA gives a huge slack when no path is constrained, which must not read as a pass.
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        if not abs(figures[name]) < PERIOD_NS:
+            raise FlowError(f"{corner}: {name} {figures[name]} means no path was timed")
     return figures["setup_slack_ns"], figures["hold_slack_ns"], int(figures["unrouted_nets"])
+
+
+def worst_of(corners):
+    """Worst setup slack, worst hold slack and most unrouted nets over the corners' figures."""
+    if not corners:
+        raise FlowError("no corner was timed")
+    setup, hold, unrouted = zip(*corners)
+    return min(setup), min(hold), max(unrouted)
 
 
 def time_corner(folder, odb, corner, pdk_root):
@@ -129,20 +142,18 @@ def main(argv):
             raise FlowError(f"{path} is missing")
     violations = route_violations(log.read_text(), report.read_text())
 
-    setup, hold, unrouted = [], [], []
+    corners = []
     for corner in CORNERS:
-        corner_setup, corner_hold, corner_unrouted = time_corner(folder, odb, corner, pdk_root)
-        print(f"{corner}: setup slack {corner_setup:.3f} ns, hold slack {corner_hold:.3f} ns")
-        setup.append(corner_setup)
-        hold.append(corner_hold)
-        unrouted.append(corner_unrouted)
+        corners.append(time_corner(folder, odb, corner, pdk_root))
+        print(f"{corner}: setup slack {corners[-1][0]:.3f} ns, hold slack {corners[-1][1]:.3f} ns")
+    setup, hold, unrouted = worst_of(corners)
     total_seconds = time.monotonic() - start
 
-    print(f"detailed-route violations {violations}, unrouted nets {max(unrouted)}")
+    print(f"detailed-route violations {violations}, unrouted nets {unrouted}")
     print(f"run time: flow {flow_seconds / 60:.1f} min, with timing {total_seconds / 60:.1f} min")
-    print(f"setup_slack_ns = {min(setup):.3f}")
-    print(f"hold_slack_ns = {min(hold):.3f}")
-    print(f"violations = {violations + max(unrouted)}")
+    print(f"setup_slack_ns = {setup:.3f}")
+    print(f"hold_slack_ns = {hold:.3f}")
+    print(f"violations = {violations + unrouted}")
 
 
 if __name__ == "__main__":
