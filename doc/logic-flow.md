@@ -70,7 +70,7 @@ report, or one with no count, fails the run.
 ## Results
 
 Routed layout with OpenRCX parasitics, from `signoff sim signoff/whiteslope.toml flow
---corner tt` on commit 4121754. `make flow` on the same sources printed the same figures.
+--corner tt` on commit c7bb849. `make flow` printed the same figures on the same flow settings.
 
 | figure | slow | fast | row limit | result |
 |---|---|---|---|---|
@@ -84,8 +84,8 @@ The worst setup path is the odd column's Gray counter step, from state[7] to sta
 slow corner. The worst hold check is the removal of the synchronised reset at a comparator
 synchroniser at the fast corner.
 
-The run took 3.2 minutes of one core, almost all of it in global routing (50 s, with its
-timing repair) and detailed routing (91 s). The timing of both corners takes a few seconds.
+The run took 3.1 minutes of one core, almost all of it in global routing (48 s, with its
+timing repair) and detailed routing (90 s). The timing of both corners takes a few seconds.
 
 ## Reset test
 
@@ -94,6 +94,6 @@ runs the test twice, with acq held at 0 and at 1. rst_n is low from time zero fo
 (1 us) and then released between clock edges. From the fourth clock of reset to the end, every
 output bit that is X or Z at either edge of a clock is counted. Each run lasts two frames
 after the release, and with acq high the first frame carries the 13200-clock acquisition
-phase. A run fails if Icarus fails or the test does not reach its end. On commit 4121754,
+phase. A run fails if Icarus fails or the test does not reach its end. On commit c7bb849,
 `signoff sim signoff/whiteslope.toml reset --corner tt` printed `unknown_outputs = 0`. `tests/test_reset.py` runs it on copies of the RTL with
 the reset of code_valid or phi_cal removed, and each gives 716 unknown bits over the two runs.
