@@ -95,5 +95,6 @@ runs the test twice, with acq held at 0 and at 1. rst_n is low from time zero fo
 output bit that is X or Z at either edge of a clock is counted. Each run lasts two frames
 after the release, and with acq high the first frame carries the 13200-clock acquisition
 phase. A run fails if Icarus fails or the test does not reach its end. On commit c7bb849,
-`signoff sim signoff/whiteslope.toml reset --corner tt` printed `unknown_outputs = 0`. `tests/test_reset.py` runs it on copies of the RTL with
-the reset of code_valid or phi_cal removed, and each gives 716 unknown bits over the two runs.
+`signoff sim signoff/whiteslope.toml reset --corner tt` printed `unknown_outputs = 0`.
+`tests/test_reset.py` runs it on copies of the RTL with the reset of code_valid or phi_cal
+removed, and each gives 716 unknown bits over the two runs.
