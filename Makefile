@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout setup pytest logic signoff test crossings clean
+.PHONY: all netlist rtl layout setup pytest logic signoff test crossings datasheet clean
 
 all: setup netlist rtl layout
 	signoff sim signoff/whiteslope.toml top --corner tt
@@ -93,6 +93,15 @@ crossings: netlist rtl setup
 	    done ) & \
 	done; wait
 	@cat build/crossings/*.log | grep -E '^row '
+
+# DATASHEET
+# RUN may name several folders, such as the --out folders of single signoff sim runs. SKIP
+# leaves plots out (ramp, lock, noise, core), and COMMIT names the commit that made the runs
+# when it is not HEAD.
+RUN ?= build/signoff/whiteslope
+
+datasheet: setup
+	$(PYTHON) doc/datasheet/plots.py $(RUN) $(if $(SKIP),--skip $(SKIP)) $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf build

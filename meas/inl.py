@@ -24,8 +24,8 @@ def read_ramp(path):
     return time, voltage
 
 
-def inl(time, voltage, high=FIT_HIGH_V, low=FIT_LOW_V):
-    """Largest deviation (V) of the falling ramp from its least-squares line between two levels.
+def residual(time, voltage, high=FIT_HIGH_V, low=FIT_LOW_V):
+    """Time grid, ramp and deviation (V) from its least-squares line between two levels.
 
     The window runs from the first crossing of `high` to the first crossing of `low` after it,
     so a ramp that stops short of either level is an error, not a smaller window.
@@ -50,8 +50,12 @@ def inl(time, voltage, high=FIT_HIGH_V, low=FIT_LOW_V):
     slope, offset = np.polyfit(grid, level, 1)
     if slope >= 0:
         raise ValueError("ramp is not falling")
-    residual = level - (slope * grid + offset)
-    return float(np.max(np.abs(residual)))
+    return grid, level, level - (slope * grid + offset)
+
+
+def inl(time, voltage, high=FIT_HIGH_V, low=FIT_LOW_V):
+    """Largest deviation (V) of the falling ramp from its least-squares line between two levels."""
+    return float(np.max(np.abs(residual(time, voltage, high, low)[2])))
 
 
 def main(argv):

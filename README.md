@@ -27,6 +27,8 @@ of milliamps.
           ws_sync <-- CMP0, CMP1; 12-bit Gray counters, odd column the complement of the even
 ```
 
+The datasheet, with the reasons for each design choice, is `doc/datasheet.md`.
+
 ## Key parameters
 
 | parameter | value |
