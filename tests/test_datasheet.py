@@ -120,7 +120,7 @@ def test_table_goes_between_the_markers(tmp_path):
                        "--datasheet", str(tmp_path / "datasheet.md")]) == 0
     text = (tmp_path / "datasheet.md").read_text()
     assert "old table" not in text and text.endswith("After.\n")
-    assert f"`{run}` (signoff sim, commit abc1234)" in text
+    assert f"`{run}` (signoff sim, commit abc1234)" in " ".join(text.split())
     assert "| 0.05 | 0.2 to 0.25 | 0.61 | mV | at most 0.98 |" in text
 
 

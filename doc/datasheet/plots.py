@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -323,7 +324,11 @@ def table_text(lines, runs, commit, note, ran):
     head = ["characteristic", "conditions", "min", "typ", "max", "unit", "limit", "source", "bench"]
     table = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     table += ["| " + " | ".join(cell.replace("|", "\\|") for cell in line) + " |" for line in lines]
-    return caption + "\n\n" + "\n".join(table) + "\n"
+    return paragraph(caption) + "\n\n" + "\n".join(table) + "\n"
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=95, break_on_hyphens=False, break_long_words=False)
 
 
 def replace_between(path, begin, end, text):
@@ -345,7 +350,8 @@ def new_figure(rows=1, columns=1, **options):
 
 
 def save(figure, path, footer, palette=False):
-    figure.text(0.01, 0.01, footer, fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.text(0.01, 0.01, f"{footer}, by doc/datasheet/plots.py", fontsize=7, color="0.35",
+                ha="left", va="bottom")
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
@@ -556,7 +562,8 @@ def figure_text(drawn, commit, pictures):
     for number_, plot in enumerate(PLOTS, start=1):
         if plot == "core":
             if "core" in drawn:
-                text.append(f"![Drawn core](datasheet/core.png)\n\n*Figure {number_}. The drawn "
+                text.append("![Drawn core](datasheet/core.png)")
+                text.append(f"*Figure {number_}. The drawn "
                             "core: ws_switch, ws_ota, ws_vi, ws_sink and ws_ccal, each by its own "
                             f"Magic script and rendered by layout/render.py (pictures of commit "
                             f"{pictures}), not to one scale.*")
@@ -572,13 +579,14 @@ def figure_text(drawn, commit, pictures):
                            else " The model bench is not in these runs.")
             runs = list(dict.fromkeys(folder.parents[2] for _, _, folder in found))
             places = words(f"`{run}`" for run in runs)
-            text.append(f"![{title}](datasheet/{name})\n\n*Figure {number_}. {words_} "
+            text.append(f"![{title}](datasheet/{name})")
+            text.append(f"*Figure {number_}. {words_} "
                         f"Source: {source}, at {conditions_of(found)}, from the {run_kind(runs)} "
                         f"folder {places}, commit {commit}. {cells}*")
         else:
             text.append(f"*Figure {number_}, {title.lower()}, was skipped in this run of "
                         "plots.py.*")
-    return "\n\n".join(text) + "\n"
+    return "\n\n".join(paragraph(part) for part in text) + "\n"
 
 
 def git(root, *arguments):

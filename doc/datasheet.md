@@ -4,9 +4,9 @@ whiteslope is the ramp generator shared by a bank of column-parallel 12-bit sing
 in a CMOS flat-panel X-ray detector readout chip, on SKY130. Once a frame the ramp falls from
 1.4 V to 0.4 V over 4096 clocks of 180 MHz (22.76 us), and a calibration loop holds its end on
 the 0.4 V target. The ADC gain therefore does not follow process, temperature or the load of
-the bank, and it does not drift from frame to frame. The block contains the ramp generator,
-one even and one odd comparator column, and the conversion logic in SystemVerilog. One LSB is
-1.0 V / 4096 = 244 uV.
+the bank, and it does not drift from frame to frame. The block contains the ramp generator, one
+even and one odd comparator column, and the conversion logic in SystemVerilog. One LSB is 1.0 V
+/ 4096 = 244 uV.
 
 ```
  VTOP --[S_RST]--+-------------------- RAMP --+-- C_O 80 pF (ws_cout) -- bank load C_L
@@ -31,10 +31,10 @@ one even and one odd comparator column, and the conversion logic in SystemVerilo
 
 A 12-bit current-steering ramp DAC needs 4096 unit cells and draws 15 to 50 mA ("CMOS
 flat-panel X-ray detector with dual-gain active pixel sensors and column-parallel readout
-circuits", section IV.C). We discharge a capacitor with one current instead. RAMP falls at
-I_R / C_TOT, where C_TOT is the output capacitor C_O, about 1 pF of wire, and the bank load
-C_L = 20 pF x load. The whole block, with its two columns, draws 0.113 mW from the analog
-supply at tt (extracted core, CI run of commit 6a79917).
+circuits", section IV.C, called the reference design below). We discharge a capacitor with one
+current instead. RAMP falls at I_R / C_TOT, where C_TOT is the output capacitor C_O, about 1 pF
+of wire, and the bank load C_L = 20 pF x load. The whole block, with its two columns, draws
+0.113 mW from the analog supply at tt (extracted core, CI run of commit 6a79917).
 
 A current into a capacitor is linear as long as the sink holds its current to the end of the
 ramp and the capacitance on RAMP changes neither with the voltage nor with the image. The
@@ -43,25 +43,25 @@ corners and the load range. The calibration loop removes that spread.
 
 ### Calibration loop
 
-When the ramp phase ends, the sink stops and RAMP holds its end V_BOT. S_SMP connects the
-OTA's inverting input to RAMP for an 8-clock hold, and then S_CAL connects the OTA output to
-VCTRL for 256 clocks. The OTA works as a transconductor, so it moves gm (VTGT - V_BOT) T_CAL
-of charge onto C_CAL. VCTRL sets the current of the V-to-I branch and with it the current of
-the next ramp. When a ramp ends high, the OTA sinks, VCTRL falls, I_R rises and the next ramp
-ends lower.
+When the ramp phase ends, the sink stops and RAMP holds its end V_BOT. S_SMP connects the OTA's
+inverting input to RAMP for an 8-clock hold, and then S_CAL connects the OTA output to VCTRL
+for 256 clocks. The OTA works as a transconductor, so it moves gm (VTGT - V_BOT) T_CAL of
+charge onto C_CAL. VCTRL sets the current of the V-to-I branch and with it the current of the
+next ramp. When a ramp ends high, the OTA sinks, VCTRL falls, I_R rises and the next ramp ends
+lower.
 
-The error of frame n+1 is e(n+1) = (1 - K) e(n), with K = gm T_CAL D / C_CAL and
-D = dV_BOT / dVCTRL. The specification's stability row holds the ratio 1 - K between -0.5 and
-0.75, so K must lie between 0.25 and 1.5. K spreads by nearly a factor of three over the
-corners and loads, for these reasons:
+The error of frame n+1 is e(n+1) = (1 - K) e(n), with K = gm T_CAL D / C_CAL and D = dV_BOT /
+dVCTRL. The specification's stability row holds the ratio 1 - K between -0.5 and 0.75, so K
+must lie between 0.25 and 1.5. K spreads by nearly a factor of three over the corners and
+loads, for these reasons:
 
 - The OTA pair runs in weak inversion, where gm goes as 1/T.
 - D falls as I_VI R_S rises with C_TOT and with the resistor corner.
 - C_CAL follows the MIM corner.
 
 K is lowest at ss_hot, load 1.3, and highest at ff_cold, load 0.7 (0.32 and 0.91 on the
-extracted core, CI run of commit 6a79917). The loop is first order because the OTA has a
-single stage and C_CAL is its only integrator, so it needs no compensation.
+extracted core, CI run of commit 6a79917). As in the reference design (section IV.C), a
+single-stage OTA keeps the loop first order, with C_CAL as its only integrator.
 
 VTOP is set again by S_RST in every 256-clock reset, so holding the ramp end holds the slope
 too. The residual error at lock is the OTA's input offset plus what its finite gain and the
@@ -81,18 +81,18 @@ The cost is current. I_R is 3.8 to 5.2 uA over the corners and loads, and the V-
 carries four times that.
 
 C_CAL is 260 pF, 104 stacked units with VCTRL on the middle plate and VDDA on metal3 and
-metal5, which shield VCTRL. The OTA's noise charge in one phase reaches the ramp end as
-D / C_CAL, so a large C_CAL keeps that term small. With the 4 uA OTA and 256-clock phases,
-260 pF puts K inside the stability window at every corner, with room for the OTA's gm mismatch
-at ss_hot. C_CAL is returned to VDDA, as R_S is, so VCTRL and the source of the V-to-I device
+metal5, which shield VCTRL. The OTA's noise charge in one phase reaches the ramp end as D /
+C_CAL, so a large C_CAL keeps that term small. With the 4 uA OTA and 256-clock phases, 260 pF
+puts K inside the stability window at every corner, with room for the OTA's gm mismatch at
+ss_hot. C_CAL is returned to VDDA, as R_S is, so VCTRL and the source of the V-to-I device
 follow the supply together, and supply ripple within a frame stays out of the ramp current.
 
 ### OTA and switches
 
 ws_ota is a five-transistor OTA with a PMOS input pair, because both inputs sit at 0.4 V. Its
-gain sets the residual error at lock, and it must keep that gain wherever VCTRL locks.
-VCTRL = VDDA - I_VI R_S - V_SG of the V-to-I device, which spans about 0.3 to 1.0 V over the
-corners. The sizes follow from that range:
+gain sets the residual error at lock, and it must keep that gain wherever VCTRL locks. VCTRL is
+VDDA less I_VI R_S and the V_SG of the V-to-I device, and it locks between about 0.3 and 1.0 V
+over the corners. The sizes follow from that range:
 
 - Input pair: standard-threshold pfet_01v8, W=200 L=8 under a W=200 L=1 drain segment a side,
   with the well on TAIL. The high V_SG lifts the output ceiling above 1.1 V at ff_hot.
@@ -103,25 +103,24 @@ corners. The sizes follow from that range:
 - The pair is drawn as an ABBA row with dummy stacks at both ends.
 
 The wide drain segments leave about 300 fF on the OTA output. Outside calibration S_PARK holds
-the output at VPARK, a replica of the locked VCTRL in ws_bias (one V-to-I unit at a quarter of
-its current over four R_S in series). Closing S_CAL then moves only C_OUT |VCTRL - VPARK| onto
-C_CAL. S_CAL and S_PARK are minimum-size complementary switches, and every switch has a
-break-before-make driver.
+the output at VPARK, a replica of the locked VCTRL in ws_bias (a copy of one V-to-I unit, at a
+quarter of the branch current, over four R_S in series). Closing S_CAL then moves only C_OUT
+|VCTRL - VPARK| onto C_CAL. S_CAL and S_PARK are minimum-size complementary switches, and every
+switch has a break-before-make driver.
 
 S_SMP connects the OTA input to RAMP only in hold and calibration and holds it at VTGT
-otherwise, because the input pair would bend the ramp near the target. It stays closed
-through the gap after calibration, so the input is at rest while S_CAL opens. S_RST is a
-W=8 pfet_01v8, about 1 kOhm at ss_cold while it passes 1.4 V, and settles RAMP well within
-the reset.
+otherwise, because the input pair would bend the ramp near the target. It stays closed through
+the gap after calibration, so the input is at rest while S_CAL opens. S_RST is a W=8 pfet_01v8,
+about 1 kOhm at ss_cold while it passes 1.4 V, and settles RAMP well within the reset.
 
 ### V-to-I branch and sink
 
 ws_vi is four pfet_01v8 units of W=40 L=1 whose source is degenerated to VDDA by R_S, a
-res_high_po of W=0.69 L=14 (6.8 kOhm, 0.12 V at the nominal 17.7 uA). The degeneration sets
-the ratio (dI/dVCTRL) / I, which reads 4.0 to 5.3 per volt over the corners (extracted
-ws_vi, its own configuration), and with it D. A longer R_S would lower VCTRL at ss_cold
-toward the floor of the OTA's range. The branch carries 4 I_R, and the 4:1 sink divides its
-noise current by four on the way to RAMP.
+res_high_po of W=0.69 L=14 (6.8 kOhm, 0.12 V at the nominal 17.7 uA). The degeneration sets the
+ratio (dI/dVCTRL) / I, which reads 4.0 to 5.3 per volt over the corners (extracted ws_vi, its
+own configuration), and with it D. A longer R_S would lower VCTRL at ss_cold toward the floor
+of the OTA's range. The branch carries 4 I_R, and the 4:1 sink divides its noise current by
+four on the way to RAMP.
 
 ws_sink is a wide-swing cascoded NMOS mirror of four input units and one output unit:
 
@@ -133,8 +132,8 @@ ws_sink is a wide-swing cascoded NMOS mirror of four input units and one output 
   the ramp starts and stops with no switch in series with RAMP.
 - The output unit sits on the centroid of the input units, with dummy units at both ends.
 
-The sink holds its current down to about 0.3 V, below the 0.45 V end of the INL window and
-the 0.4 V target.
+The sink holds its current down to about 0.3 V, below the 0.45 V end of the INL window and the
+0.4 V target.
 
 ### Comparator
 
@@ -145,23 +144,23 @@ stage and inverters follow. CMP is high while RAMP is above the column input.
 Both inputs go through native source followers (nfet_03v3_nvt, W=2 L=0.9, 1 uA each), and both
 pairs take the followers' outputs. RAMP drives about 260 comparator inputs in the bank, so
 their capacitance is part of the ramp's linearity. Without the followers, a column loaded RAMP
-with 7 to 40 fF depending on RAMP and on its own input, which bowed a dark frame's ramp by
-6.2 mV and moved dark columns by 5 to 9 LSB in a half-bright frame (schematic, tt, load 0.7,
-design note on the comparator input capacitance). With the followers, RAMP sees one gate whose
-source follows it, 1.2 to 1.3 fF in either state (schematic, all five corners). The followers' mismatch gives an offset that
-hardly changes with the input level, so it leaves with the dark code.
+with 7 to 40 fF depending on RAMP and on its own input, which bowed a dark frame's ramp by 6.2
+mV and moved dark columns by 5 to 9 LSB in a half-bright frame (schematic, tt, load 0.7, design
+note on the comparator input capacitance). With the followers, RAMP sees one gate whose source
+follows it, 1.2 to 1.3 fF in either state (schematic, all five corners). The followers'
+mismatch gives an offset that hardly changes with the input level, so it leaves with the dark
+code.
 
 ### Counters and logic
 
-ws_ctrl holds the sequencer (ws_seq), a two-flip-flop synchroniser on each comparator
-(ws_sync) and a 12-bit Gray-code counter for each column (ws_gray_counter). A counter counts
-while its synchronised comparator is high, stops at the first flip and ignores any later
-chatter. It saturates at 4095.
+ws_ctrl holds the sequencer (ws_seq), a two-flip-flop synchroniser on each comparator (ws_sync)
+and a 12-bit Gray-code counter for each column (ws_gray_counter). A counter counts while its
+synchronised comparator is high, stops at the first flip and ignores any later chatter. It
+saturates at 4095.
 
 Gray code changes one bit a clock, which keeps the counters' peak supply current low. The even
 and odd columns start from complementary values, so half of their bit edges go in opposite
-directions and partly cancel ("CMOS flat-panel X-ray detector with dual-gain active pixel
-sensors and column-parallel readout circuits", section IV.B). The odd state is always the
+directions and partly cancel (reference design, section IV.B). The odd state is always the
 bitwise complement of the even one. A counter that simply incremented from 12'hFFF would
 saturate after 1365 counts. A code decodes as gray2bin(code ^ start), with start 12'h000 for
 the even column and 12'hFFF for the odd one.
@@ -187,7 +186,7 @@ Logic ports of ws_ctrl:
 |---|---|---|
 | clk | input | 180 MHz conversion clock |
 | rst_n | input | asynchronous reset, active low, synchronised inside |
-| acq | input | runs the acquisition schedule after a reset; tied to the power-on reset |
+| acq | input | runs the acquisition schedule after a reset, tied to the power-on reset |
 | cmp[1:0] | input | CMP1 and CMP0 |
 | phi_rst, phi_ramp, phi_smp, phi_cal | output | phases to PHI_RST, PHI_RAMP, PHI_SMP and PHI_CAL |
 | code0[11:0] | output | even column code, raw Gray |
@@ -211,7 +210,7 @@ The testbenches feed VTOP through 20 Ohm with 2 nF, VTGT through 1 kOhm with 100
 phases through 200 Ohm with 200 ps edges. The bank load is 258 comparator inputs, built in each
 run from the C(V) of the bench's own two columns, and a linear wire share for the rest of C_L.
 
-Every characteristic holds at five corners, with resistors and capacitors following the
+The characteristics are simulated at five corners, with resistors and capacitors following the
 transistors:
 
 | corner | process | VDDA | temperature | resistors and capacitors |
@@ -237,8 +236,8 @@ A frame is 4628 clocks (25.7 us):
 | gap | 4 | S_SMP stays on while S_CAL opens |
 
 After a reset with acq high, ws_seq lengthens the first seven calibration phases so that the
-OTA's 4 uA can walk VCTRL down from VDDA onto C_CAL. Each is at most 1.8 times shorter than
-the one before, like a search with redundancy, and normal 256-clock phases follow.
+OTA's 4 uA can walk VCTRL down from VDDA onto C_CAL. Each is at most 1.8 times shorter than the
+one before, like a search with redundancy, and normal 256-clock phases follow.
 
 | acquisition phase | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
@@ -253,15 +252,20 @@ lock.
 
 Each row is one row of the specification or of the project's configuration, taken from
 `spec/values.csv` of a sign-off run by `make datasheet` (doc/datasheet/plots.py). Noise is an
-estimate from .noise, since ngspice has no periodic noise analysis. The model rows
-(calibration phases on the model, model against transistors, and the DNL stretch row) come
-from the model bench, the logic rows from the logic bench and the reset test in Icarus, and
-the slack rows from the OpenROAD flow of ws_ctrl. None of these is built yet, so they read
-not run.
+estimate from .noise, since ngspice has no periodic noise analysis. The model rows (calibration
+phases on the model, model against transistors, and the DNL stretch row) come from the model
+bench, the logic rows from the logic bench and the reset test in Icarus, and the slack rows
+from the OpenROAD flow of ws_ctrl. None of these is built yet, so they read not run.
 
 <!-- characteristics: written by doc/datasheet/plots.py -->
 
-Written by doc/datasheet/plots.py from `/tmp/dshelper/inl`, `/tmp/dshelper/noise` and `/tmp/dshelper/acquire` (signoff sim, commit 467a806), which cover the corner tt. Min and max are over every figure of the row in these runs. Typ is the tt figure, or the range of the tt figures where there are several (loads, or the two bounds of a mismatch statistic). A row with no figure in these runs reads not run, and its conditions are those it is meant for. The noise, inl and acquire benches simulate ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from their schematics.
+Written by doc/datasheet/plots.py from `/tmp/dshelper/inl`, `/tmp/dshelper/noise` and
+`/tmp/dshelper/acquire` (signoff sim, commit 467a806), which cover the corner tt. Min and max
+are over every figure of the row in these runs. Typ is the tt figure, or the range of the tt
+figures where there are several (loads, or the two bounds of a mismatch statistic). A row with
+no figure in these runs reads not run, and its conditions are those it is meant for. The noise,
+inl and acquire benches simulate ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their
+extracted layouts and ws_bias, ws_comp and ws_cout from their schematics.
 
 | characteristic | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -304,19 +308,35 @@ Written by doc/datasheet/plots.py from `/tmp/dshelper/inl`, `/tmp/dshelper/noise
 
 ![Ramp and INL](datasheet/ramp_inl.png)
 
-*Figure 1. Ramp of the inl bench (top) and its deviation from the least-squares line between 1.35 and 0.45 V (bottom), as meas/inl.py fits it. Dashed lines are the heavier load. Source: extracted and schematic netlists, at tt, load 0.7, 1.3, from the signoff sim folder `/tmp/dshelper/inl`, commit 467a806. The inl bench simulates ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from their schematics.*
+*Figure 1. Ramp of the inl bench (top) and its deviation from the least-squares line between
+1.35 and 0.45 V (bottom), as meas/inl.py fits it. Dashed lines are the heavier load. Source:
+extracted and schematic netlists, at tt, load 0.7, 1.3, from the signoff sim folder
+`/tmp/dshelper/inl`, commit 467a806. The inl bench simulates ws_ccal, ws_ota, ws_sink,
+ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from their
+schematics.*
 
 ![Lock from a discharged C_CAL](datasheet/lock.png)
 
-*Figure 2. Ramp end less the target after each calibration phase, from VCTRL at VDDA through the seven acquisition phases and the normal ones (acquire bench, points). The band is 8 mV. The model bench is not in these runs. Source: extracted and schematic netlists, at tt, load 0.7, 1.3, from the signoff sim folder `/tmp/dshelper/acquire`, commit 467a806. The acquire bench simulates ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from their schematics.*
+*Figure 2. Ramp end less the target after each calibration phase, from VCTRL at VDDA through
+the seven acquisition phases and the normal ones (acquire bench, points). The band is 8 mV. The
+model bench is not in these runs. Source: extracted and schematic netlists, at tt, load 0.7,
+1.3, from the signoff sim folder `/tmp/dshelper/acquire`, commit 467a806. The acquire bench
+simulates ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and
+ws_bias, ws_comp and ws_cout from their schematics.*
 
 ![Ramp-end noise terms](datasheet/noise.png)
 
-*Figure 3. Ramp-end noise estimated from .noise by meas/noise.py: the ramp's own term with the reset kT/C, the OTA charge sampled onto C_CAL, and their total, with the loop gain K of each run. Source: extracted and schematic netlists, at tt, load 0.7, 1.3, from the signoff sim folder `/tmp/dshelper/noise`, commit 467a806. The noise bench simulates ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from their schematics.*
+*Figure 3. Ramp-end noise estimated from .noise by meas/noise.py: the ramp's own term with the
+reset kT/C, the OTA charge sampled onto C_CAL, and their total, with the loop gain K of each
+run. Source: extracted and schematic netlists, at tt, load 0.7, 1.3, from the signoff sim
+folder `/tmp/dshelper/noise`, commit 467a806. The noise bench simulates ws_ccal, ws_ota,
+ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from
+their schematics.*
 
 ![Drawn core](datasheet/core.png)
 
-*Figure 4. The drawn core: ws_switch, ws_ota, ws_vi, ws_sink and ws_ccal, each by its own Magic script and rendered by layout/render.py (pictures of commit 9db09cd), not to one scale.*
+*Figure 4. The drawn core: ws_switch, ws_ota, ws_vi, ws_sink and ws_ccal, each by its own Magic
+script and rendered by layout/render.py (pictures of commit 9db09cd), not to one scale.*
 
 <!-- end of figures -->
 
