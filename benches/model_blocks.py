@@ -1,0 +1,203 @@
+"""Block runs that make the model's tables at this corner, and the model's own runs."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from command import ROOT, deck_text, run_deck
+from meas import model_tables as tables
+
+OTA_DIFFERENCES = [-0.6, -0.4, -0.25, -0.15, -0.08, -0.04, -0.02, -0.01, -0.005, -0.0025,
+                   -0.001, -0.0005, 0.0, 0.0005, 0.001, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08,
+                   0.15, 0.25, 0.4, 0.6, 0.8, 1.0, 1.2]
+RAMP_LEVELS = np.round(np.arange(0.30, 1.5001, 0.05), 3)
+CAP_LEVELS = np.round(np.arange(0.35, 1.4501, 0.05), 3)
+VCTRL_LEVELS = np.round(np.arange(0.2, 1.9001, 0.1), 3)
+COMP_LEVELS = [0.45, 0.7, 0.9, 1.1, 1.35]
+COMP_SLOPES = [1.0 / 22.756e-6, 2.0 / 22.756e-6]
+COMP_LEAD = 0.1          # V above the input at which each stimulus ramp starts
+COMP_SETTLE = 1.0e-6     # s after the crossing before the next ramp
+VTOP = 1.4
+VTGT = 0.4
+MODEL_SOURCES = ["rtl/ws_gray_counter.sv", "rtl/ws_sync.sv", "rtl/ws_seq.sv", "rtl/ws_ctrl.sv",
+                 "model/ws_table.sv", "model/ws_rampgen_model.sv", "model/ws_comp_model.sv"]
+
+
+def corner_files():
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def with_load(header, load):
+    """Extra deck text that sets the load where the header does not."""
+    text = Path(header).read_text()
+    return "" if ".param load" in text else f".param load = {load}\n"
+
+
+def figure(figures, name, deck):
+    if name not in figures:
+        raise RuntimeError(f"{deck} printed no {name}")
+    return figures[name]
+
+
+# OTA
+def ota_tables(folder, header, netlist):
+    extra = ".control\n" + listing("ota_differences", OTA_DIFFERENCES) + ".endc\n"
+    figures, _ = run_deck("model_ota", deck_text("benches/model_ota.sp", header, netlist, extra),
+                          folder)
+    figure(figures, "model_ota_sweeps", "model_ota")
+    outputs, currents = tables.read_blocks(folder / "ota_table.txt", len(OTA_DIFFERENCES))
+    tables.write_table(folder / "model_ota.txt", outputs, currents, OTA_DIFFERENCES)
+    return {"c_inn": figure(figures, "model_c_inn_f", "model_ota"),
+            "vpark": figure(figures, "model_vpark_v", "model_ota")}
+
+
+# RAMP NODE AND RAMP CURRENT
+def listing(name, values):
+    return f"set {name} = ( {' '.join(f'{value:g}' for value in values)} )\n"
+
+
+def frame_tables(folder, header, netlist, load):
+    """Ramp-node capacitance of the frame benches' core, columns and bank, dark and bright."""
+    extra = with_load(header, load) + ".control\n" + listing("cap_levels", CAP_LEVELS) \
+        + ".endc\n"
+    figures, _ = run_deck("model_frame", deck_text("benches/model_frame.sp", header, netlist,
+                                                   extra), folder)
+    figure(figures, "model_cap_sweeps", "model_frame")
+    capacitance = tables.read_capacitance(folder / "cap_table.txt")
+    tables.write_table(folder / "model_cap_dark.txt", *capacitance[0])
+    tables.write_table(folder / "model_cap_bright.txt", *capacitance[1])
+    return capacitance[0]
+
+
+def current_tables(folder, header, netlist):
+    """Ramp current against VCTRL and RAMP, and the VCTRL node capacitance."""
+    vdda = float(os.environ["SIGNOFF_VDD"])
+    extra = ".control\n" + listing("ramp_levels", RAMP_LEVELS) \
+        + listing("vctrl_levels", VCTRL_LEVELS[VCTRL_LEVELS <= vdda]) + ".endc\n"
+    figures, _ = run_deck("model_current", deck_text("benches/model_current.sp", header, netlist,
+                                                     extra), folder)
+    figure(figures, "model_current_sweeps", "model_current")
+    vctrl_grid = np.round(np.arange(0.0, vdda + 1e-9, 0.01), 4)
+    amps = tables.read_transient_sweeps(folder / "current_table.txt", len(RAMP_LEVELS),
+                                        vctrl_grid)
+    tables.write_table(folder / "model_current.txt", vctrl_grid, amps, RAMP_LEVELS)
+    node = np.loadtxt(folder / "vctrl_cap_table.txt", ndmin=2)
+    if node.shape[1] != 2 or len(node) < 2 or np.any(node[:, 1] <= 0):
+        raise RuntimeError("model_current wrote an unreadable vctrl_cap_table.txt")
+    tables.write_table(folder / "model_cap_vctrl.txt", node[:, 0], node[:, 1])
+    return vctrl_grid, RAMP_LEVELS, amps
+
+
+# SWITCH CHARGE
+def charge_table(folder, header, netlist):
+    _, log = run_deck("model_charge", deck_text("benches/charge.sp", header, netlist), folder)
+    levels, charges = tables.read_switch_charge(log)
+    tables.write_table(folder / "model_charge.txt", levels, charges)
+    return dict(zip(levels, charges))
+
+
+# COMPARATOR
+def comp_table(folder, header, netlist):
+    segments = [(level, slope) for slope in COMP_SLOPES for level in COMP_LEVELS]
+    segment_time = COMP_LEAD / min(COMP_SLOPES) + COMP_SETTLE
+    ramp_points = []
+    input_points = []
+    for index, (level, slope) in enumerate(segments):
+        start = index * segment_time
+        ramp_points += [(start + 10e-9, level + COMP_LEAD),
+                        (start + segment_time - 10e-9,
+                         level + COMP_LEAD - slope * (segment_time - 20e-9))]
+        input_points += [(start + 5e-9, level), (start + segment_time - 5e-9, level)]
+
+    def pwl(points):
+        return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+
+    stimulus = (f"vcramp cramp_drive 0 pwl(0 {segments[0][0] + COMP_LEAD:.6f} {pwl(ramp_points)})\n"
+                f"vcin cin_drive 0 pwl(0 {segments[0][0]:.6f} {pwl(input_points)})\n")
+    (folder / "comp_stimulus.inc").write_text(stimulus)
+    extra = (f".control\nset comp_stop = {len(segments) * segment_time:.6e}\n"
+             f"set comp_segments = {len(segments)}\n"
+             f"set comp_segment_time = {segment_time:.6e}\n.endc\n")
+    figures, _ = run_deck("model_comp", deck_text("benches/model_comp.sp", header, netlist, extra),
+                          folder)
+    delays = np.array([figure(figures, f"comp_delay_{index}", "model_comp")
+                       for index in range(len(segments))]).reshape(len(COMP_SLOPES),
+                                                                   len(COMP_LEVELS))
+    if np.any(delays <= 0):
+        raise RuntimeError(f"model_comp read a delay that is not positive: {delays}")
+    tables.write_table(folder / "model_comp.txt", COMP_LEVELS, delays, COMP_SLOPES)
+    return delays
+
+
+# ONE OPEN-LOOP FRAME
+def frame_check(folder, header, netlist, load, current, capacitance, c_inn):
+    """Top and ramp-end steps from one transistor frame at the preset that the tables give."""
+    preset = tables.preset_for_end(current, capacitance, VTOP, VTGT, 0.0,
+                                   float(current[0][-1]) - 0.01)
+    extra = with_load(header, load) + f".control\nalterparam vic = {preset:.6f}\n.endc\n"
+    figures, _ = run_deck("model_ramp", deck_text("benches/model_ramp.sp", header, netlist, extra),
+                          folder)
+    top = figure(figures, "frame_top_v", "model_ramp")
+    vtop = figure(figures, "frame_vtop_v", "model_ramp")
+    held = figure(figures, "frame_held_v", "model_ramp")
+    measured = np.array([figure(figures, f"frame_ramp_{clock}", "model_ramp")
+                         for clock in range(0, tables.RAMP_CLOCKS + 1, 512)])
+    predicted = tables.ramp_levels(current, capacitance, preset, top)[::512]
+    end = measured[-1]
+    levels, farads = capacitance
+    c_end = np.interp(end, levels, farads)
+    shared = (c_end * end + c_inn * VTGT) / (c_end + c_inn)
+    return {"preset": preset, "top_step": top - vtop, "end_step": held - shared,
+            "table_error": float(np.max(np.abs(predicted - measured)))}
+
+
+def make_tables(folder, load=1.0):
+    """Every table of the model in folder, from block runs at this corner. Returns a summary."""
+    header, netlist = corner_files()
+    summary = ota_tables(folder, header, netlist)
+    capacitance = frame_tables(folder, header, netlist, load)
+    current = current_tables(folder, header, netlist)
+    summary["charge"] = charge_table(folder, header, netlist)
+    summary["delays"] = comp_table(folder, header, netlist)
+    summary.update(frame_check(folder, header, netlist, load, current, capacitance,
+                               summary["c_inn"]))
+    vdda = float(current[0][-1])
+    with open(folder / "model_scalars.txt", "w") as handle:
+        handle.write(f"top_step {summary['top_step']:.9g}\n")
+        handle.write(f"end_step {summary['end_step']:.9g}\n")
+        handle.write(f"c_inn {summary['c_inn']:.9g}\n")
+        handle.write(f"table_load {load:.6g}\n")
+        handle.write(f"vdda {vdda:.6g}\n")
+    return summary
+
+
+# MODEL RUNS
+def compile_model(folder, testbench="model/ws_model_tb.sv", top="ws_model_tb"):
+    program = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top,
+                    *(str(ROOT / source) for source in MODEL_SOURCES), str(ROOT / testbench)],
+                   check=True)
+    return program
+
+
+def run_model(folder, program, name, **settings):
+    """Runs the compiled model with +key=value settings; returns its log text."""
+    arguments = [f"+tables={folder}"] + [f"+{key}={value}" for key, value in settings.items()]
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text()
+    if result.returncode != 0 or "model frames =" not in text:
+        raise RuntimeError(f"model run {name} failed, see {log}")
+    return text
+
+
+def read_ends(path):
+    """(frame, calibration clocks, ramp-end error in mV, VCTRL) a line."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or len(data) == 0:
+        raise RuntimeError(f"{path} is not a model record of ramp ends")
+    return data

@@ -1,0 +1,41 @@
+* whiteslope model tables: one open-loop frame at a preset VCTRL
+
+.include $ROOT/spice/ws_rampgen.spice
+.include $ROOT/benches/frame.inc
+.param vin0 = 1.3 vin1 = 1.25
+
+.control
+set num_threads=1
+op
+let tclk = v(time_clock)
+let t_ramp_on = v(time_ramp)
+let t_hold_end = v(time_hold)
+set tclk = "$&tclk"
+set t_ramp_on = "$&t_ramp_on"
+set t_hold_end = "$&t_hold_end"
+let t_stop = t_hold_end + tclk
+set t_stop = "$&t_stop"
+tran 5n $t_stop 0 10n
+
+* TOP, RAMP AND HOLD
+* The top is read one clock before the ramp starts, the ramp every 512 clocks from its first
+* clock to its last, and the held end at the close of the hold phase.
+let t_top = $t_ramp_on - $tclk
+meas tran top find v(ramp) at=$&t_top
+meas tran vtop_level find v(vtop) at=$&t_top
+echo "frame_top_v = $&top"
+echo "frame_vtop_v = $&vtop_level"
+let clock = 0
+while clock le 4096
+  let t_read = $t_ramp_on + clock * $tclk
+  meas tran level find v(ramp) at=$&t_read
+  echo "frame_ramp_$&clock = $&level"
+  let clock = clock + 512
+end
+meas tran held find v(ramp) at=$t_hold_end
+meas tran vctrl_held find v(xgen.vctrl) at=$t_hold_end
+echo "frame_held_v = $&held"
+echo "frame_vctrl_v = $&vctrl_held"
+.endc
+
+.end

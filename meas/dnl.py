@@ -1,0 +1,52 @@
+"""Code widths of a single-slope conversion from the ramp at its counting clocks."""
+
+import sys
+
+import numpy as np
+
+
+def transition_levels(times, levels, delay):
+    """Input level at which each clock's count flips.
+
+    A column whose input is v stops counting at the first clock after RAMP passed v plus the
+    comparator's delay at v, so the flip at clock k happens for the input that RAMP held
+    delay(v) before that clock. delay takes levels and returns seconds.
+    """
+    times = np.asarray(times, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if len(times) != len(levels) or len(times) < 3:
+        raise ValueError("the ramp record needs matching times and levels, three at least")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("the ramp record's times do not rise")
+    if np.any(np.diff(levels) >= 0):
+        raise ValueError("the ramp record does not fall at every clock")
+    lagged = times - np.asarray(delay(levels), dtype=float)
+    return np.interp(lagged, times, levels)
+
+
+def dnl(transitions):
+    """DNL of every code between the transitions, in LSB of the mean code width."""
+    widths = -np.diff(np.asarray(transitions, dtype=float))
+    if len(widths) < 2 or np.any(widths <= 0):
+        raise ValueError("the transitions must fall, with two codes at least")
+    return widths / widths.mean() - 1.0
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: dnl.py RAMP_RECORD", file=sys.stderr)
+        return 2
+    try:
+        record = np.loadtxt(argv[1], ndmin=2)
+        if record.shape[1] != 2:
+            raise ValueError(f"{argv[1]}: expected 'time_ns level' lines")
+        values = dnl(transition_levels(record[:, 0] * 1e-9, record[:, 1], lambda v: 0.0 * v))
+    except (OSError, ValueError) as error:
+        print(f"dnl: {error}", file=sys.stderr)
+        return 1
+    print(f"dnl_lsb = {np.max(np.abs(values)):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

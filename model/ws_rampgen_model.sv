@@ -1,0 +1,118 @@
+// Real-number model of the ramp generator core and its calibration loop.
+`timescale 1ns / 1ps
+module ws_rampgen_model #(
+    parameter real STEP = 5.55556   // ns, one step a clock of 180 MHz
+) (
+    input  logic phi_rst,
+    input  logic phi_ramp,
+    input  logic phi_smp,
+    input  logic phi_cal,
+    input  real  vtop,
+    input  real  vtgt,
+    input  real  load,               // C_L = 20 pF x load
+    input  real  bright,             // fraction of the bank at the bright level
+    output real  ramp,
+    output real  vctrl
+);
+
+  // BLOCK TABLES
+  ws_table ramp_current ();          // I_R (A) against VCTRL and RAMP, sink and V-to-I
+  ws_table cap_dark ();              // C_TOT (F) against RAMP, dark bank, at the run's load
+  ws_table cap_bright ();            // the same, bright bank
+  ws_table cap_vctrl ();             // C_CAL node (F) against VCTRL
+  ws_table ota_current ();           // OTA output (A) against OUT and INN - INP
+  ws_table switch_charge ();         // charge onto C_CAL (C) a phase, against VCTRL
+
+  real top_step;                     // RAMP at the end of reset less VTOP
+  real end_step;                     // held RAMP less the ramp end and the input share
+  real c_inn;                        // OTA input gate joined to RAMP in hold (F)
+  real table_load;                   // load of the capacitance run
+  real vdda;
+
+  string folder;
+
+  task automatic read_scalars(input string path);
+    int             file;
+    logic [8*15:1]  name;
+    real            value;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    while ($fscanf(file, "%s %f", name, value) == 2) begin
+      case (name)
+        "top_step":   top_step = value;
+        "end_step":   end_step = value;
+        "c_inn":      c_inn = value;
+        "table_load": table_load = value;
+        "vdda":       vdda = value;
+        default:      $fatal(1, "unknown scalar %s in %s", name, path);
+      endcase
+    end
+    $fclose(file);
+  endtask
+
+  initial begin
+    top_step   = 1.0e9;
+    end_step   = 1.0e9;
+    c_inn      = -1.0;
+    table_load = -1.0;
+    vdda       = -1.0;
+    if (!$value$plusargs("tables=%s", folder)) $fatal(1, "no +tables=FOLDER");
+    ramp_current.load({folder, "/model_current.txt"});
+    cap_dark.load({folder, "/model_cap_dark.txt"});
+    cap_bright.load({folder, "/model_cap_bright.txt"});
+    cap_vctrl.load({folder, "/model_cap_vctrl.txt"});
+    ota_current.load({folder, "/model_ota.txt"});
+    switch_charge.load({folder, "/model_charge.txt"});
+    read_scalars({folder, "/model_scalars.txt"});
+    if (top_step > 1.0 || end_step > 1.0 || c_inn < 0.0 || table_load < 0.0 || vdda < 0.0)
+      $fatal(1, "model_scalars.txt misses a value");
+  end
+
+  // EQUATIONS
+  function automatic real c_tot(input real level);
+    return (1.0 - bright) * cap_dark.at(level) + bright * cap_bright.at(level)
+         + 20.0e-12 * (load - table_load);
+  endfunction
+
+  function automatic real i_ramp(input real control, input real level);
+    return ramp_current.at(control, level);
+  endfunction
+
+  function automatic real i_ota(input real held, input real output_level);
+    return ota_current.at(output_level, held - vtgt);
+  endfunction
+
+  // STATE
+  // C_CAL starts discharged, with VCTRL at VDDA and the V-to-I branch off.
+  initial begin
+    ramp  = 0.0;
+    #0;
+    vctrl = vdda;
+  end
+
+  // PHASE EDGES
+  // Reset end: S_RST lets go of RAMP with its own charge. Hold: the OTA input, parked at VTGT,
+  // shares its charge with RAMP. Calibration end: S_CAL leaves its charge on C_CAL.
+  always @(negedge phi_rst) ramp = vtop + top_step;
+
+  always @(posedge phi_smp)
+    ramp = (c_tot(ramp) * ramp + c_inn * vtgt) / (c_tot(ramp) + c_inn) + end_step;
+
+  always @(negedge phi_cal) vctrl = vctrl + switch_charge.at(vctrl) / cap_vctrl.at(vctrl);
+
+  // INTEGRATION
+  // The step is offset by half a step from the clock so that no phase edge falls on it, and a
+  // phase that lasts N clocks gets exactly N steps.
+  real dt;
+  initial begin
+    dt = STEP * 1.0e-9;
+    #(STEP / 2.0);
+    forever begin
+      if (phi_rst) ramp = vtop;
+      else if (phi_ramp) ramp = ramp - i_ramp(vctrl, ramp) / c_tot(ramp) * dt;
+      if (phi_cal) vctrl = vctrl + i_ota(ramp, vctrl) / cap_vctrl.at(vctrl) * dt;
+      #(STEP);
+    end
+  end
+
+endmodule
