@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout setup pytest logic reset flow signoff test crossings datasheet clean
+.PHONY: all netlist rtl layout setup pytest logic reset flow signoff test crossings datasheet model-records clean
 
 all: setup netlist rtl layout
 	signoff sim signoff/whiteslope.toml top --corner tt
@@ -110,6 +110,15 @@ RUN ?= build/signoff/whiteslope
 
 datasheet: setup
 	$(PYTHON) doc/datasheet/plots.py $(RUN) $(if $(SKIP),--skip $(SKIP)) $(if $(COMMIT),--commit $(COMMIT))
+
+# MODEL RECORDS
+# Runs of the model too long for CI, from tables of the model bench at tt. doc/model-records.md
+# records what they read, misses too.
+model-records: netlist layout setup
+	@mkdir -p build
+	signoff sim signoff/whiteslope.toml model --corner tt --out build/model-records \
+	  > build/model-records.log 2>&1
+	$(PYTHON) benches/model_records.py build/model-records/spec/model/tt doc/model-records.md
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import model_blocks as blocks
-from command import deck_text, run_deck
+from command import deck_text
 
 LOAD = 1.0
 FRAMES = 48          # seven acquisition phases and 41 normal ones
@@ -27,7 +27,7 @@ def main():
         raise RuntimeError(f"the model's ramp end still moves {settling:.3f} mV a frame")
 
     # TRANSISTORS
-    figures, _ = run_deck("match", deck_text("benches/match.sp", header, netlist,
+    figures, _ = blocks.run_deck("match", deck_text("benches/match.sp", header, netlist,
                                              blocks.with_load(header, LOAD)), folder)
     transistors = blocks.figure(figures, "match_transistor_mv", "match")
 

@@ -30,6 +30,7 @@ def main():
     print(f"model_vpark_v = {summary['vpark']:.4f}")
     print(f"model_top_step_mv = {1e3 * summary['top_step']:.4f}")
     print(f"model_end_step_mv = {1e3 * summary['end_step']:.4f}")
+    print(f"model_start_excess_mv = {1e3 * summary['start_excess']:.4f}")
     print(f"model_table_check_mv = {1e3 * summary['table_error']:.4f}")
 
     # LOCK FROM A DISCHARGED C_CAL AND THE LOCKED RAMP

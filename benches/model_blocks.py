@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from command import ROOT, deck_text, run_deck
+from command import ROOT, deck_text
+from command import run_deck as run_any_deck
 from meas import model_tables as tables
 
 OTA_DIFFERENCES = [-0.6, -0.4, -0.25, -0.15, -0.08, -0.04, -0.02, -0.01, -0.005, -0.0025,
@@ -19,10 +20,21 @@ COMP_LEVELS = [0.45, 0.7, 0.9, 1.1, 1.35]
 COMP_SLOPES = [1.0 / 22.756e-6, 2.0 / 22.756e-6]
 COMP_LEAD = 0.1          # V above the input at which each stimulus ramp starts
 COMP_SETTLE = 1.0e-6     # s after the crossing before the next ramp
+START_CLOCKS = list(range(0, 513, 8))
+LATER_CLOCKS = list(range(1024, 4097, 512))
 VTOP = 1.4
 VTGT = 0.4
 MODEL_SOURCES = ["rtl/ws_gray_counter.sv", "rtl/ws_sync.sv", "rtl/ws_seq.sv", "rtl/ws_ctrl.sv",
                  "model/ws_table.sv", "model/ws_rampgen_model.sv", "model/ws_comp_model.sv"]
+
+
+def run_deck(name, text, folder):
+    """run_deck of the command benches, failing on any error that ngspice logs."""
+    figures, log = run_any_deck(name, text, folder)
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise RuntimeError(f"{name}: ngspice logged {errors[0].strip()!r}, see {folder}/{name}.log")
+    return figures, log
 
 
 def corner_files():
@@ -142,15 +154,25 @@ def frame_check(folder, header, netlist, load, current, capacitance, c_inn):
     top = figure(figures, "frame_top_v", "model_ramp")
     vtop = figure(figures, "frame_vtop_v", "model_ramp")
     held = figure(figures, "frame_held_v", "model_ramp")
+    clocks = np.array(START_CLOCKS + LATER_CLOCKS)
     measured = np.array([figure(figures, f"frame_ramp_{clock}", "model_ramp")
-                         for clock in range(0, tables.RAMP_CLOCKS + 1, 512)])
-    predicted = tables.ramp_levels(current, capacitance, preset, top)[::512]
+                         for clock in clocks])
+    predicted = tables.ramp_levels(current, capacitance, preset, top)[clocks]
+
+    # TURN-ON OF THE SINK
+    # The excess drop over the first 512 clocks, against the DC tables, becomes the model's
+    # start table; what is left after it is the tables' own error.
+    start = len(START_CLOCKS)
+    excess = measured[:start] - predicted[:start]
+    tables.write_table(folder / "model_start.txt", clocks[:start] * tables.TCLK, excess)
+    left = measured[start:] - predicted[start:] - excess[-1]
+
     end = measured[-1]
     levels, farads = capacitance
     c_end = np.interp(end, levels, farads)
     shared = (c_end * end + c_inn * VTGT) / (c_end + c_inn)
     return {"preset": preset, "top_step": top - vtop, "end_step": held - shared,
-            "table_error": float(np.max(np.abs(predicted - measured)))}
+            "start_excess": float(excess[-1]), "table_error": float(np.max(np.abs(left)))}
 
 
 def make_tables(folder, load=1.0):

@@ -52,6 +52,7 @@ end
 
 * VCTRL NODE CAPACITANCE
 * C_CAL with the V-to-I gate and the open S_CAL on VCTRL, one AC point at 10 kHz a level.
+save all
 alter vprobe dc = 0.9
 foreach level $vctrl_levels
   alter vforce dc = $level

@@ -18,8 +18,9 @@ set t_stop = "$&t_stop"
 tran 5n $t_stop 0 10n
 
 * TOP, RAMP AND HOLD
-* The top is read one clock before the ramp starts, the ramp every 512 clocks from its first
-* clock to its last, and the held end at the close of the hold phase.
+* The top is read one clock before the ramp starts, the ramp every 8 clocks over its first 512
+* clocks, where the sink's turn-on settles, and every 512 clocks after that, and the held end
+* at the close of the hold phase.
 let t_top = $t_ramp_on - $tclk
 meas tran top find v(ramp) at=$&t_top
 meas tran vtop_level find v(vtop) at=$&t_top
@@ -30,7 +31,11 @@ while clock le 4096
   let t_read = $t_ramp_on + clock * $tclk
   meas tran level find v(ramp) at=$&t_read
   echo "frame_ramp_$&clock = $&level"
-  let clock = clock + 512
+  if clock lt 512
+    let clock = clock + 8
+  else
+    let clock = clock + 512
+  end
 end
 meas tran held find v(ramp) at=$t_hold_end
 meas tran vctrl_held find v(xgen.vctrl) at=$t_hold_end

@@ -22,6 +22,7 @@ module ws_rampgen_model #(
   ws_table cap_vctrl ();             // C_CAL node (F) against VCTRL
   ws_table ota_current ();           // OTA output (A) against OUT and INN - INP
   ws_table switch_charge ();         // charge onto C_CAL (C) a phase, against VCTRL
+  ws_table ramp_start ();            // RAMP drop beyond I_R / C_TOT (V) against ramp time (s)
 
   real top_step;                     // RAMP at the end of reset less VTOP
   real end_step;                     // held RAMP less the ramp end and the input share
@@ -63,6 +64,7 @@ module ws_rampgen_model #(
     cap_vctrl.load({folder, "/model_cap_vctrl.txt"});
     ota_current.load({folder, "/model_ota.txt"});
     switch_charge.load({folder, "/model_charge.txt"});
+    ramp_start.load({folder, "/model_start.txt"});
     read_scalars({folder, "/model_scalars.txt"});
     if (top_step > 1.0 || end_step > 1.0 || c_inn < 0.0 || table_load < 0.0 || vdda < 0.0)
       $fatal(1, "model_scalars.txt misses a value");
@@ -102,14 +104,22 @@ module ws_rampgen_model #(
 
   // INTEGRATION
   // The step is offset by half a step from the clock so that no phase edge falls on it, and a
-  // phase that lasts N clocks gets exactly N steps.
+  // phase that lasts N clocks gets exactly N steps. While the sink turns on, RAMP also follows
+  // the start table of the block run.
   real dt;
+  real ramp_time;
   initial begin
     dt = STEP * 1.0e-9;
+    ramp_time = 0.0;
     #(STEP / 2.0);
     forever begin
       if (phi_rst) ramp = vtop;
-      else if (phi_ramp) ramp = ramp - i_ramp(vctrl, ramp) / c_tot(ramp) * dt;
+      else if (phi_ramp) begin
+        ramp = ramp - i_ramp(vctrl, ramp) / c_tot(ramp) * dt
+             + ramp_start.at(ramp_time + dt) - ramp_start.at(ramp_time);
+        ramp_time = ramp_time + dt;
+      end
+      if (!phi_ramp) ramp_time = 0.0;
       if (phi_cal) vctrl = vctrl + i_ota(ramp, vctrl) / cap_vctrl.at(vctrl) * dt;
       #(STEP);
     end
