@@ -87,6 +87,8 @@ make layout     # draws the core in Magic into build/layout
 make test       # pytest, the logic test, then signoff run on every configuration, side by side
 make crossings  # each block's shortest bench beyond the locked corners, outside CI
 make flow       # ws_ctrl through the stock OpenROAD flow in build/flow, timed at slow and fast
+make model-records  # the model's long records at tt into doc/model-records.md, outside CI
+make datasheet  # the datasheet's table and curves from a signoff run folder (RUN=...)
 ```
 
 Both `make` and `make test` install the Python packages they need (numpy, pytest,
@@ -158,6 +160,7 @@ ws_cout and ws_comp are simulated from their schematics. Pictures are in `doc/la
 
 `xschem/` leaf cells, `spice/` levels above them, `layout/` Magic scripts, `benches/` ngspice
 decks and command benches, `meas/` Python measurements, `rtl/` logic, `tb/` logic testbenches,
+`model/` the real-number model (see model/README.md), `flow/` the OpenROAD flow of ws_ctrl,
 `signoff/` configurations and the pending list, `crossings/` the corners beyond the lock,
 `tests/` pytest and planted faults, `doc/` design review, design notes, crossings, CI budget
 and layout pictures.

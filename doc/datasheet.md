@@ -165,6 +165,18 @@ bitwise complement of the even one. A counter that simply incremented from 12'hF
 saturate after 1365 counts. A code decodes as gray2bin(code ^ start), with start 12'h000 for
 the even column and 12'hFFF for the odd one.
 
+### Real-number model
+
+Records too long for transistors use a real-number SystemVerilog model (model/), which runs in
+Icarus with ws_ctrl itself. The ramp falls at I_R(VCTRL, RAMP) / C_TOT(RAMP), the OTA charges
+the C_CAL node with its tabulated output current during calibration, S_CAL leaves its
+tabulated charge, and each comparator follows RAMP after its tabulated delay. Every table
+comes from block runs that the model and match benches make at their own corner, through the
+extracted core, and none is committed. The model's calibrated ramp end stays within 0.51 mV of
+the transistors' at every corner (match bench, load 1.0), and the model needs 7 to 8
+calibration phases from a discharged C_CAL against 16 allowed. model/README.md gives the
+equations and the table that each block run makes.
+
 ## Ports
 
 Analog ports of ws_top:
@@ -365,5 +377,8 @@ ws_comp columns are simulated from their schematics.
   which forward-biases the drain-to-well junction of the output-side drain segment by up to
   0.5 V for about 10 us. In silicon that junction is a vertical PNP, which the models do not
   contain.
-- The real-number model, the logic bench around it, the reset test and the OpenROAD flow are
-  not built yet. `signoff/pending` lists every open row.
+- The first codes of the ramp, for inputs within about 25 mV of VTOP, are shaped by the sink's
+  turn-on: on the model, codes 0 to 5 are narrow and codes up to 50 wide, which gives the DNL
+  stretch row its 0.3 to 0.7 LSB over the corners. From code 300 on the model's DNL is under
+  0.006 LSB (doc/notes/ramp-start-excess.md).
+- `signoff/pending` lists every open row.
