@@ -98,3 +98,46 @@ phase. A run fails if Icarus fails or the test does not reach its end. On commit
 `signoff sim signoff/whiteslope.toml reset --corner tt` printed `unknown_outputs = 0`.
 `tests/test_reset.py` runs it on copies of the RTL with the reset of code_valid or phi_cal
 removed, and each gives 716 unknown bits over the two runs.
+
+## Logic bench around the model
+
+The bench `logic` (`benches/logic.py`, `tb/ws_ctrl_logic_tb.sv`) makes the model's tables from
+block runs at the typical corner, then runs ws_ctrl in Icarus with ws_rampgen_model and two
+ws_comp_model columns, and prints the number of failed checks. The run starts from a power-on
+with acq high and a discharged C_CAL. The checks begin once the lock has settled, with the ramp
+end within 8 mV of VTGT and within 0.03 mV of the frame before, which must happen within 16
+calibration phases. The bench then checks the following:
+
+- Every code of both columns equals the count that the frame's own RAMP record gives. The
+  comparator falls at the crossing, interpolated as the column model does, plus the model's
+  tabulated delay, and the synchroniser adds two clocks, so the count is
+  floor((t_fall - t_first) / T) + 3, held to 0 to 4095, where t_first is the first counting
+  clock. The match must be exact. A fall within 2 ps of a clock edge may be one count off,
+  because the delay is rounded to the 1 ps time step.
+- The odd count and code are the complement of the even ones at every clock while both columns
+  have the same input, from power-on through the first three locked frames (1.30 V, then 0.30 V).
+- In each column, the code at 0.50 V less the code at 1.30 V lies between 3211.46 and 3342.54.
+- After power-on the calibration phases are 13200, 7334, 4075, 2264, 1258, 699 and 389 clocks
+  and then 256. After a warm reset with acq low they are 256 only.
+- An input of 1.50 V gives code 0 and one of 0.30 V gives 4095, with no unknown bit, in either
+  column. The ramp end and VCTRL of that frame and of the next stay within 0.12 mV (half an LSB)
+  and 0.05 mV of the frame before.
+
+Inputs are stepped only where RAMP lies on the same side of the old and the new level, because
+the column model moves its output on RAMP events alone. The columns see RAMP through a copy
+that turns each step outside the ramp into a true step (design note "Column model loses its
+edge after a long hold").
+
+| figure, model at tt | value |
+|---|---|
+| calibration phases to a settled lock | 12 |
+| span, even and odd column | 3284 and 3284 codes |
+| frames checked | 24 |
+| logic.failures | 0 |
+| Icarus run time | 5 s (about 100 s with the block runs for the tables) |
+
+With the planted fault `comparator_sync_one_stage`, in which the second synchroniser stage is
+loaded from the comparator input, every code that is not 0 or 4095 is one count short and the
+bench reads 40 failures. `make logic` passes on that copy, since its own test checks only spans
+and a window of codes.
+
