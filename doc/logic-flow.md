@@ -104,9 +104,9 @@ removed, and each gives 716 unknown bits over the two runs.
 The bench `logic` (`benches/logic.py`, `tb/ws_ctrl_logic_tb.sv`) makes the model's tables from
 block runs at the typical corner, then runs ws_ctrl in Icarus with ws_rampgen_model and two
 ws_comp_model columns, and prints the number of failed checks. The run starts from a power-on
-with acq high and a discharged C_CAL. The checks begin once the lock has settled, with the ramp
-end within 8 mV of VTGT and within 0.03 mV of the frame before, which must happen within 16
-calibration phases. The bench then checks the following:
+with acq high and a discharged C_CAL. Codes are checked in every frame. The other checks begin
+once the lock has settled, with the ramp end within 8 mV of VTGT and within 0.03 mV of the frame
+before, which must happen within 16 calibration phases. The bench checks the following:
 
 - Every code of both columns equals the count that the frame's own RAMP record gives. The
   comparator falls at the crossing, interpolated as the column model does, plus the model's
@@ -120,13 +120,18 @@ calibration phases. The bench then checks the following:
 - After power-on the calibration phases are 13200, 7334, 4075, 2264, 1258, 699 and 389 clocks
   and then 256. After a warm reset with acq low they are 256 only.
 - An input of 1.50 V gives code 0 and one of 0.30 V gives 4095, with no unknown bit, in either
-  column. The ramp end and VCTRL of that frame and of the next stay within 0.12 mV (half an LSB)
-  and 0.05 mV of the frame before.
+  column. The ramp end and VCTRL of the frames with such inputs and of the frame after each
+  stay within 0.12 mV (half an LSB) and 0.05 mV of the last frame before them.
 
 Inputs are stepped only where RAMP lies on the same side of the old and the new level, because
 the column model moves its output on RAMP events alone. The columns see RAMP through a copy
 that turns each step outside the ramp into a true step (design note "Column model loses its
 edge after a long hold").
+
+The figures below come from the model, in `signoff sim signoff/whiteslope.toml logic --corner tt`
+on commit d9651c6. That run was made on a copy in which `benches/model_current.sp` also saves
+i(vforce). As committed, the deck's AC runs find no i(vforce), so the tables cannot be made
+and the bench stops before the logic runs. The row stays pending until that deck is mended.
 
 | figure, model at tt | value |
 |---|---|
@@ -138,6 +143,6 @@ edge after a long hold").
 
 With the planted fault `comparator_sync_one_stage`, in which the second synchroniser stage is
 loaded from the comparator input, every code that is not 0 or 4095 is one count short and the
-bench reads 40 failures. `make logic` passes on that copy, since its own test checks only spans
-and a window of codes.
+same run on a patched copy reads 40 failures. `make logic` passes on that copy, since its own
+test checks only spans and a window of codes.
 
