@@ -1,6 +1,8 @@
 // Real-number model of one comparator column: high while RAMP is above the column input.
 `timescale 1ns / 1ps
-module ws_comp_model (
+module ws_comp_model #(
+    parameter real STEP = 5.55556   // ns, the ramp model's step
+) (
     input  real  ramp,
     input  real  vin,
     output logic out
@@ -17,8 +19,11 @@ module ws_comp_model (
 
   // CROSSINGS
   // The crossing time is interpolated inside the model step, and the output moves after the
-  // delay that the block run gave at that level and slope. The rising edge after reset takes
-  // the delay of the calibrated slope, which nothing downstream times.
+  // delay that the block run gave at that level and slope. RAMP rests for thousands of clocks
+  // in hold and calibration, so a change that comes more than a step after the one before is
+  // a jump at its own time: a line through the rest would put the reset's crossing far in the
+  // past. Jumps and the rising edge after reset take the delay of the calibrated slope, which
+  // nothing downstream times.
   localparam real CALIBRATED_SLOPE = 1.0 / 22.756e-6;  // V/s, 1 V in 4096 clocks
 
   real     last_ramp = 0.0;
@@ -31,7 +36,7 @@ module ws_comp_model (
     if ((last_ramp > vin) != (ramp > vin)) begin
       slope = CALIBRATED_SLOPE;
       crossing = $realtime;
-      if ($realtime > last_time) begin
+      if ($realtime > last_time && $realtime - last_time < 1.01 * STEP) begin
         slope = (last_ramp - ramp) / (($realtime - last_time) * 1.0e-9);
         crossing = last_time + ($realtime - last_time) * (last_ramp - vin) / (last_ramp - ramp);
       end

@@ -48,7 +48,6 @@ module ws_ctrl_logic_tb;
   real bright = 0.0;
   real ramp;
   real vctrl;
-  real column_ramp;
   real vin0;
   real vin1;
 
@@ -71,22 +70,8 @@ module ws_ctrl_logic_tb;
       .vctrl   (vctrl)
   );
 
-  ws_comp_model column0 (.ramp(column_ramp), .vin(vin0), .out(cmp[0]));
-  ws_comp_model column1 (.ramp(column_ramp), .vin(vin1), .out(cmp[1]));
-
-  // COLUMN RAMP
-  // The column model puts a crossing on the line between its last two RAMP events. RAMP rests
-  // for thousands of clocks in hold and calibration, so its jump at reset would be placed far
-  // in the past and the comparator's rising edge would get a negative delay and be lost. A
-  // step outside the ramp phase is therefore passed on as two events at its own time, and
-  // the column takes it as a step. Ramp steps pass unchanged.
-  always @(ramp) begin
-    if (!phi_ramp) begin
-      column_ramp = column_ramp + 1.0e-12;
-      #0;
-    end
-    column_ramp = ramp;
-  end
+  ws_comp_model column0 (.ramp(ramp), .vin(vin0), .out(cmp[0]));
+  ws_comp_model column1 (.ramp(ramp), .vin(vin1), .out(cmp[1]));
 
   // FAILURES
   int failures = 0;
@@ -121,11 +106,11 @@ module ws_ctrl_logic_tb;
 
   always @(negedge phi_ramp) recording = 1'b0;
 
-  always @(column_ramp)
+  always @(ramp)
     if (recording) begin
       if (samples < RECORD_LENGTH) begin
         record_time[samples]  = $realtime;
-        record_level[samples] = column_ramp;
+        record_level[samples] = ramp;
         samples++;
       end else begin
         fail("RAMP record full");

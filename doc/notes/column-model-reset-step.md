@@ -8,12 +8,9 @@ is put 90% of the way along that rest, which is tens of clocks before the jump, 
 rising edge gets a negative delay. In Icarus the comparator then never rises, so the column
 stops before it counts.
 
-Fix: `tb/ws_ctrl_logic_tb.sv` feeds the columns from a copy of RAMP. Outside the ramp phase
-every step of RAMP reaches the columns as two events at the same time, so the column takes
-the crossing at the step, with the delay of the calibrated slope. Ramp steps pass unchanged,
-so the falling edges that the codes depend on are those of the model itself.
-
-The same defect stands in `model/ws_model_tb.sv`. In a model bench run at tt its code record
-reads 000 and FFF at 1.30 and 1.25 V from the third frame on. It should be mended in
-ws_comp_model, which could take an event that comes more than one model step after the one
-before it as a step at its own time.
+Fix: ws_comp_model interpolates a crossing only between two RAMP events at most one model
+step apart. A change that comes later than that is a jump at its own time, and takes the
+delay of the calibrated slope. Ramp steps come once a clock, so the falling edges that the
+codes depend on are interpolated as before. The first fix fed the columns of the logic bench
+from a copy of RAMP instead, which left the defect in the model bench's own code record
+(000 and FFF at 1.30 and 1.25 V from the third frame on, at tt); that copy is gone.
