@@ -1,4 +1,4 @@
-CELLS   := ws_bias ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp
+CELLS   := ws_bias ws_park ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp
 CONFIGS := signoff/whiteslope.toml signoff/ws_switch.toml signoff/ws_ccal.toml signoff/ws_sink.toml \
            signoff/ws_ota.toml signoff/ws_vi.toml
 RTL     := rtl/ws_gray_counter.sv rtl/ws_sync.sv rtl/ws_seq.sv rtl/ws_ctrl.sv
@@ -89,7 +89,7 @@ test: pytest logic signoff
 # Each block's shortest bench at the corners beyond the lock that the ranges allow, run
 # outside CI. doc/crossings.md records what they read.
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
-CROSSING_BENCHES := ota sink comp charge calib loop window acquire
+CROSSING_BENCHES := ota sink comp charge park calib loop window acquire
 
 crossings: netlist rtl setup
 	@mkdir -p build/crossings

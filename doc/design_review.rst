@@ -266,3 +266,33 @@ V-to-I branch were drawn.
      - Rewritten from the full run.
      - Reading the README against ``spec/table.md`` of the run.
      - Done.
+
+Park follower
+-------------
+
+The park node of S_PARK moved from the replica branch of ws_bias to a follower of VCTRL, a
+new block. Figures are from ``signoff sim`` runs of the change, one bench and corner a run,
+with ws_park and ws_bias from their schematics and the core from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at this commit
+   * - U1
+     - The OTA output node holds 250 to 300 fF of drain segments, parked at VPARK, a
+       replica that sits near the lock but not at VCTRL. With VCTRL preset 0.3 V away,
+       closing S_CAL moved 70 to 139 fC onto C_CAL against 4 fC.
+     - serious
+     - ws_park, a five-transistor follower of VCTRL at 1 uA (pfet_01v8_lvt pair with its
+       well on TAIL, nfet_01v8 load under W=200 L=1 drain segments), drives the park node.
+       The ws_bias branch stays for the benches that read it.
+     - ``charge`` (row ``charge_per_phase``), ``park`` (rows ``park_offset`` and
+       ``park_phase_margin``) at five corners.
+     - To be reviewed. ``charge_per_phase`` reads 0.15 to 0.20 fC, the follower's offset
+       is at most 2.1 mV and its phase margin at least 59 deg.

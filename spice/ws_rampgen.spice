@@ -3,7 +3,11 @@
 .subckt ws_rampgen VDDA VSSA VTOP VTGT IBIAS PHI_RST PHI_RAMP PHI_SMP PHI_CAL RAMP VBN VBP
 
 * BIAS
-xbias VDDA VSSA IBIAS VBN VBP VBC VPARK ws_bias
+xbias VDDA VSSA IBIAS VBN VBP VBC VPARK_REPLICA ws_bias
+
+* PARK
+* OTA_OUT is parked on a follower of VCTRL, so that S_CAL closes with almost no charge to share.
+xpark VDDA VSSA VBP VCTRL VPARK VPARK ws_park
 
 * PHASE SWITCHES
 xswitch VDDA VSSA PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN VBC VCG OTA_OUT

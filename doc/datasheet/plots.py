@@ -66,6 +66,8 @@ LABELS = {
     "vctrl_window": "Locked VCTRL inside the OTA's 52 dB range, margin",
     "ota_sign": "OTA sign (1: sinks while the held ramp is above the target)",
     "charge_per_phase": "Charge moved onto C_CAL by S_CAL",
+    "park_offset": "Park follower, VPARK less VCTRL",
+    "park_phase_margin": "Park follower phase margin",
     "sink_output_resistance": "Sink output resistance, 1.35 to 0.45 V",
     "sink_headroom": "Lowest RAMP with the sink current within 1%",
     "comp_delay_difference": "Comparator delay at 1.30 V less that at 0.50 V",

@@ -21,8 +21,8 @@ of milliamps.
                  |   ws_ccal: C_CAL 260 pF (stacked MIM) between VCTRL and VDDA
                  |                            ^
  RAMP --[S_SMP]--> INN  ws_ota  OUT --[S_CAL]-+     (INN parked at VTGT outside hold and calibration)
- VTGT -----------> INP  (5T)    OUT --[S_PARK]-- VPARK (replica of VCTRL in ws_bias)
- IBIAS --> ws_bias --> VBN, VBP, VBC, VPARK
+ VTGT -----------> INP  (5T)    OUT --[S_PARK]-- VPARK <-- ws_park: follower of VCTRL, 1 uA
+ IBIAS --> ws_bias --> VBN, VBP, VBC
  ws_ctrl: ws_seq --> PHI_RST, PHI_RAMP, PHI_SMP, PHI_CAL --> ws_switch
           ws_sync <-- CMP0, CMP1; 12-bit Gray counters, odd column the complement of the even
 ```
@@ -39,6 +39,7 @@ The datasheet, with the reasons for each design choice, is `doc/datasheet.md`.
 | calibration capacitor C_CAL | 260 pF, stacked capm and cap2m, VCTRL on the middle plate |
 | ramp current I_R | 3.8 to 5.2 uA over corners and loads; the V-to-I branch carries 4 I_R |
 | OTA | standard-threshold PMOS pair with its well on its tail, 4 uA, 52 dB from about 0.2 V to 1.1 V |
+| park follower | LVT PMOS five-transistor follower, 1 uA, VPARK within 2.1 mV of VCTRL from 0.3 to 1.0 V (schematic, `park`) |
 | loop gain K | 0.32 (ss_hot, load 1.3) to 0.91 (ff_cold, load 0.7), 256-clock phases |
 | supply | 1.62 to 1.98 V, 0 to 85 C |
 
@@ -144,7 +145,7 @@ The core that the specification names is drawn in Magic by one short Tcl script 
 (interdigitated 4:1 mirror around a common centroid, with dummies) and ws_ccal. Each has a
 configuration of its own in `signoff/` with zero DRC errors, an LVS match and one row on the
 block, and the whole configuration simulates them from their extracted netlists. ws_bias,
-ws_cout and ws_comp are simulated from their schematics. Pictures are in `doc/layout/`.
+ws_park, ws_cout and ws_comp are simulated from their schematics. Pictures are in `doc/layout/`.
 
 | block | size | row of its own configuration |
 |---|---|---|

@@ -33,3 +33,13 @@ are the project rows already pending at the locked corners (charge_per_phase and
 sink_output_resistance), with figures inside the range the locked corners give, except that
 ff_passives_high gives the sink its lowest resistance, equal to ss_hot's 0.050 GOhm. The
 highest loop ratio is 0.68 at ff_passives_high, load 1.3, below ss_hot's 0.69.
+
+With ws_park on the park node (design note "Park on a follower of VCTRL"), the charge and park
+benches were run again at the four crossings, on the schematic of ws_park and the drawn core,
+and every row holds:
+
+| row | limit | ss_cold_high_supply | ff_hot_low_supply | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| charge_per_phase (charge) | at most 4 fC | 0.149 fC | 0.198 fC | 0.169 fC | 0.212 fC |
+| park_offset (park) | at most 3 mV | 1.55 mV | 1.88 mV | 2.06 mV | 1.88 mV |
+| park_phase_margin (park) | at least 45 deg | 62.0 deg | 59.4 deg | 62.5 deg | 59.1 deg |

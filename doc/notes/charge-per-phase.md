@@ -24,3 +24,11 @@ lock VCTRL stays within about 0.1 V of VPARK, and the 280 pF C_CAL takes the cha
 calib rows read -0.54 to -0.07 mV over the corners and loads. The row stays pending: it
 asks for 4 fC at presets 0.3 V away from the park, which no OTA with the output range of
 `vctrl-window-ff-hot.md` can meet without a park that follows VCTRL itself.
+
+## With a follower park
+
+ws_park, a 1 uA follower of VCTRL with an LVT PMOS pair, now drives the park node in place of
+the replica branch of ws_bias (design note "Park on a follower of VCTRL"). OTA_OUT then waits
+within about 2 mV of VCTRL, and the bench reads 0.15 to 0.20 fC over the five corners and 0.15
+to 0.21 fC at the four crossings (schematic of ws_park and ws_bias, drawn core, one `signoff
+sim` run a corner). The row is met and has left `signoff/pending`.
