@@ -23,6 +23,10 @@ def main():
     print(f"vctrl_search = {search['vctrl_search']:.6f}")
 
     # WHOLE CIRCUIT WITH ITS LOGIC, 5 MV OFF LOCK
+    # d_cosim runs on without its logic when the program is missing, so check it first.
+    logic = ROOT / "build" / "rtl" / "ws_ctrl_cosim.vvp"
+    if not logic.is_file():
+        raise RuntimeError(f"{logic} is missing: run make rtl")
     start = f".param vic = {search['vctrl_search'] + 0.005 / search['slope_search']:.6f}\n"
     figures, output = run_deck("top", deck_text("benches/top.sp", header, netlist, start),
                                folder)
