@@ -16,8 +16,11 @@ vphi_smp PHI_SMP 0 0
 vphi_cal PHI_CAL 0 0
 
 * CURRENT PATH OF THE CORE
-* The blocks that carry I_R, wired as in ws_rampgen, with VCTRL and RAMP forced.
-xbias VDDA 0 IBIAS VBN VBP VBC VPARK ws_bias
+* The blocks that carry I_R and load VCTRL, wired as in ws_rampgen, with VCTRL and RAMP
+* forced. The wire estimate on VCTRL is ws_rampgen's.
+cw_vctrl VCTRL 0 50f
+xbias VDDA 0 IBIAS VBN VBP VBC VPARK_REPLICA ws_bias
+xpark VDDA 0 VBP VCTRL VPARK VPARK ws_park
 xswitch VDDA 0 PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN VBC VCG OTA_OUT VCTRL
 + VPARK ws_switch
 xccal VCTRL VDDA ws_ccal
@@ -51,7 +54,8 @@ foreach level $ramp_levels
 end
 
 * VCTRL NODE CAPACITANCE
-* C_CAL with the V-to-I gate and the open S_CAL on VCTRL, one AC point at 10 kHz a level.
+* C_CAL with the V-to-I gate, the park follower's input and the open S_CAL on VCTRL, one AC
+* point at 10 kHz a level.
 save all
 alter vprobe dc = 0.9
 foreach level $vctrl_levels

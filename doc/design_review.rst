@@ -272,7 +272,9 @@ Park follower
 
 The park node of S_PARK moved from the replica branch of ws_bias to a follower of VCTRL, a
 new block. Figures are from ``signoff sim`` runs of the change, one bench and corner a run,
-with ws_park and ws_bias from their schematics and the core from its extraction.
+with ws_park and ws_bias from their schematics and the core from its extraction. A reviewer
+with no part in the change then worked its range, start-up, stability, mismatch, kickback on
+VCTRL, noise and power through concrete cases, and found U2 to U4; no serious fault.
 
 .. list-table::
    :header-rows: 1
@@ -294,5 +296,30 @@ with ws_park and ws_bias from their schematics and the core from its extraction.
        The ws_bias branch stays for the benches that read it.
      - ``charge`` (row ``charge_per_phase``), ``park`` (rows ``park_offset`` and
        ``park_phase_margin``) at five corners.
-     - To be reviewed. ``charge_per_phase`` reads 0.15 to 0.20 fC, the follower's offset
-       is at most 2.1 mV and its phase margin at least 59 deg.
+     - ``charge_per_phase`` reads 0.15 to 0.20 fC, the follower's offset is at most 2.1 mV
+       and its phase margin at least 59 deg (block runs of the change).
+   * - U2
+     - ``park_offset`` and ``charge_per_phase`` are judged at nominal only. With the pair's,
+       the load's and the OTA's mismatch, VPARK - VCTRL reaches 6.2 to 6.4 mV at 3 sigma,
+       against the 3 mV of ``park_offset``.
+     - minor
+     - The charge, which the offset serves, tracks it at 0.11 to 0.18 fC/mV, about 1 fC at
+       3 sigma. A mismatch row on the charge bench holds it to 4 fC; the design note gives
+       the offset budget.
+     - ``charge`` with 10 samples at ss_cold and ff_hot (row
+       ``charge_per_phase_mismatch``).
+     - See the CI run in README.
+   * - U3
+     - The datasheet and README still described the replica park and its 70 to 139 fC.
+     - minor
+     - Both rewritten from the next full run.
+     - Reading.
+     - Fixed.
+   * - U4
+     - The model's C_CAL node table left out ws_park's 2.6 pF gate, and VCTRL had no wire
+       estimate while an undrawn block sits on it. Neither moves a row (1% of C_CAL).
+     - minor
+     - ``benches/model_current.sp`` holds ws_park; ws_rampgen and that bench put 50 fF on
+       VCTRL.
+     - ``model``, ``match`` and ``logic``.
+     - See the CI run in README.

@@ -28,6 +28,7 @@ xcout RAMP VSSA ws_cout
 cw_ramp RAMP VSSA 1p
 cw_vtop VTOP VSSA 100f
 cw_vpark VPARK VSSA 40f
+cw_vctrl VCTRL VSSA 50f
 cw_vbc VBC VSSA 60f
 cw_vbn VBN VSSA 150f
 cw_vbp VBP VSSA 150f

@@ -19,8 +19,8 @@ even and one odd comparator column, and the conversion logic in SystemVerilog. O
                  |   ws_ccal: C_CAL 260 pF (stacked MIM) between VCTRL and VDDA
                  |                            ^
  RAMP --[S_SMP]--> INN  ws_ota  OUT --[S_CAL]-+     (INN parked at VTGT outside hold and calibration)
- VTGT -----------> INP  (5T)    OUT --[S_PARK]-- VPARK (replica of VCTRL in ws_bias)
- IBIAS --> ws_bias --> VBN, VBP, VBC, VPARK
+ VTGT -----------> INP  (5T)    OUT --[S_PARK]-- VPARK <-- ws_park: follower of VCTRL, 1 uA
+ IBIAS --> ws_bias --> VBN, VBP, VBC
  ws_ctrl: ws_seq --> PHI_RST, PHI_RAMP, PHI_SMP, PHI_CAL --> ws_switch
           ws_sync <-- CMP0, CMP1; 12-bit Gray counters, odd column the complement of the even
 ```
@@ -103,10 +103,13 @@ over the corners. The sizes follow from that range:
 - The pair is drawn as an ABBA row with dummy stacks at both ends.
 
 The wide drain segments leave about 300 fF on the OTA output. Outside calibration S_PARK holds
-the output at VPARK, a replica of the locked VCTRL in ws_bias (a copy of one V-to-I unit, at a
-quarter of the branch current, over four R_S in series). Closing S_CAL then moves only C_OUT
-|VCTRL - VPARK| onto C_CAL. S_CAL and S_PARK are minimum-size complementary switches, and every
-switch has a break-before-make driver.
+the output at VPARK, which ws_park makes as a five-transistor follower of VCTRL at 1 uA (an LVT
+PMOS pair with its well on its tail, loaded as the OTA is). Closing S_CAL then moves only C_OUT
+|VCTRL - VPARK| onto C_CAL, and the follower keeps VPARK within 2.1 mV of VCTRL from 0.3 to
+1.0 V, so the charge stays under 0.2 fC against the 4 fC allowed. A replica of the locked
+VCTRL, which parked the output before, left 70 to 139 fC at VCTRL presets 0.3 V away
+(doc/notes/park-follower.md). S_CAL and S_PARK are minimum-size complementary switches, and
+every switch has a break-before-make driver.
 
 S_SMP connects the OTA input to RAMP only in hold and calibration and holds it at VTGT
 otherwise, because the input pair would bend the ramp near the target. It stays closed through
@@ -368,9 +371,6 @@ ws_comp columns are simulated from their schematics.
 
 ## Open items
 
-- S_CAL moves 70 to 139 fC onto C_CAL when VCTRL is preset 0.3 V from VPARK, against the
-  specification's 4 fC (CI run of commit 6a79917). At lock VCTRL sits near VPARK, and the
-  calibrated ramp end, which carries the effect, stays within 1.7 mV with mismatch.
 - The sink's output resistance is 0.049 to 0.36 GOhm against 1 GOhm (same run), lowest at
   ss_hot, load 1.3. The INL rows carry the effect and read at most 0.21 mV.
 - In the first acquisition phase at ff, OTA_OUT sits at VDDA while the pair's well is on TAIL,

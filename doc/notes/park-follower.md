@@ -25,12 +25,18 @@ and VCTRL = 0.3 V the wide load holds MIR at 0.43 V, which leaves 0.17 V across 
 device. A lower segment of W=8 L=8 left only 0.09 V there, and the follower ran 8 mV high in a
 trial.
 
-The offset is mostly systematic. The load's diode side sits at 0.43 to 0.53 V while the output
+The offset at the corners is systematic. The load's diode side sits at 0.43 to 0.53 V while the output
 side follows VCTRL, and the difference divided by the loop gain gives +0.9 to +1.6 mV at 0.3 V
 and -1.3 to -1.5 mV at 0.9 V. Without the drain segments the loop gain was about 41 dB and the
-offset reached -3.4 to -4.0 mV at 0.9 V. From the kit's mismatch coefficients, the pair and
-load add about 0.9 mV of random offset (1 sigma), or about 0.8 fC on 300 fF at 3 sigma beside
-the systematic part. ws_park draws 1 uA, 1.8 uW at tt.
+offset reached -3.4 to -4.0 mV at 0.9 V. Mismatch adds about 1.45 mV (1 sigma) from the kit's
+coefficients: 1.10 mV from the LVT pair (13.89 mV um on 320 um2 a device), 0.27 mV from the
+load, and 0.9 mV from the OTA's own offset current, which flows into the park node while
+S_PARK is closed and reaches it with a gain of about 4 (4 uA of OTA tail against the
+follower's 1 uA). At 3 sigma VPARK - VCTRL can then reach 6.2 to 6.4 mV with the systematic
+part, which the nominal park_offset row (3 mV) does not see. The charge tracks the offset at
+0.11 to 0.18 fC/mV (ff_hot), so the 3-sigma charge is about 1 fC against 4 fC; the project row
+charge_per_phase_mismatch holds the charge bench to 4 fC at mean + 3 sigma of 10 samples at
+ss_cold and ff_hot. ws_park draws 1 uA, 1.8 uW at tt.
 
 ## Park bench
 
