@@ -461,8 +461,12 @@ def plot_lock(runs, corners, out, stamp):
     found = folders_of(runs, "acquire", corners, "lock")
     model = [(corner, read_lock(folder / "lock.txt"))
              for corner, _, folder in run_folders(runs, "model", corners)]
+    # With transistor runs present, the model is drawn at their loads and over their phases
+    # only, which keeps the picture readable and small.
     loads = sorted({load for _, load, _ in found}
-                   | {load for _, record in model for load in record})
+                   or {load for _, record in model for load in record})
+    last_phase = max((len(read_ramp_ends(folder / "ramp_ends.txt")) for _, _, folder in found),
+                     default=None)
     hue = colours(corners)
     figure, axes = new_figure(1, len(loads), sharey=True, squeeze=False)
     for axis, load in zip(axes[0], loads):
@@ -475,6 +479,10 @@ def plot_lock(runs, corners, out, stamp):
         for corner, record in model:
             if load in record:
                 phases, errors = record[load]
+                if last_phase is not None:
+                    kept = [index for index, phase in enumerate(phases) if phase < last_phase]
+                    phases = [phases[index] for index in kept]
+                    errors = [errors[index] for index in kept]
                 axis.plot(phases, errors, "--", color=hue[corner], linewidth=1,
                           label=f"{corner}, model")
         axis.set_yscale("symlog", linthresh=1.0)
@@ -482,12 +490,12 @@ def plot_lock(runs, corners, out, stamp):
         axis.set_title(f"load {number(load)}", fontsize=9)
         axis.set_xlabel("calibration phases")
         axis.grid(alpha=0.3)
-        axis.legend(fontsize=7)
+    axes[0][0].legend(fontsize=6, ncol=2)
     axes[0][0].set_ylabel("ramp end less target (mV)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     source = f"{source_of(runs, 'acquire')} netlists" + " and the model" * bool(model)
     footer = f"{source}, acquire bench" + " and model bench" * bool(model)
-    save(figure, out / "lock.png", f"{footer}, {stamp(found)}")
+    save(figure, out / "lock.png", f"{footer}, {stamp(found)}", palette=True)
     return found, source
 
 
