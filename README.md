@@ -46,33 +46,44 @@ The datasheet, with the reasons for each design choice, is `doc/datasheet.md`.
 ## Results
 
 The figures below were printed by `signoff run signoff/whiteslope.toml` in `.ci/run` on a
-clean clone of commit 6a79917 (2026-12-22). In that run the core that the specification names
+clean clone of commit 4ac3e0b (2026-12-23). In that run the core that the specification names
 (ws_switch, ws_ota, ws_vi, ws_sink and ws_ccal) is simulated from its extracted layout, and
-ws_bias, ws_cout and the two ws_comp columns from their schematics, so signoff calls every
-row "met on the schematic". `signoff/pending` lists every row not met yet. Noise is an
-estimate from .noise, since ngspice has no periodic noise analysis.
+ws_bias, ws_park, ws_cout and the two ws_comp columns from their schematics, so signoff calls
+every row "met on the schematic". Model rows come from the real-number model, whose tables
+the same run made from block runs at each corner. `signoff/pending` lists every row not met
+yet. Noise is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | figure | limit | result, five corners | worst at |
 |---|---|---|---|
-| ramp end after calibration, whole circuit and logic (`top`, tt) | within 8 mV | 0.09 mV | tt |
-| same, at every corner | within 8 mV | -0.39 to 1.29 mV | ss_hot |
-| code span, even column, dark subtracted | 3211 to 3343 | 3294 to 3300 | ss_hot |
-| code span, odd column, dark subtracted | 3211 to 3343 | 3295 to 3302 | ss_hot |
-| analog supply power, two columns (tt) | at most 0.25 mW | 0.113 mW | tt |
-| ramp end after calibration, loads 0.7 to 1.3 (`calib`) | within 8 mV | -0.53 to 0.63 mV | ss_hot, load 1.3 |
-| same, mean +- 3 sigma of 10 mismatch samples | within 8 mV | -1.29 to 1.69 mV | ss_hot, load 1.3 |
+| ramp end after calibration, whole circuit and logic (`top`, tt) | within 8 mV | 0.42 mV | tt |
+| same, at every corner | within 8 mV | -0.06 to 1.49 mV | ss_hot |
+| code span, even column, dark subtracted | 3211 to 3343 | 3295 to 3302 | ss_hot |
+| code span, odd column, dark subtracted | 3211 to 3343 | 3296 to 3303 | ss_hot |
+| analog supply power, two columns (tt) | at most 0.25 mW | 0.115 mW | tt |
+| ramp end after calibration, loads 0.7 to 1.3 (`calib`) | within 8 mV | -0.12 to 0.74 mV | ss_hot, load 1.3 |
+| same, mean +- 3 sigma of 10 mismatch samples | within 8 mV | -0.98 to 1.84 mV | ss_hot, load 1.3 |
 | loop: error ratio after one phase (`loop`) | -0.5 to 0.75 | 0.09 to 0.68 | ss_hot, load 1.3 |
 | ramp-end noise, estimate from .noise (`noise`) | at most 100 uV | 47 to 79 uV | ff_cold, load 0.7 |
-| ramp INL, best-fit line 1.35 to 0.45 V, dark frame (`inl`) | at most 0.98 mV | 0.10 to 0.21 mV | ff_hot, load 0.7 |
+| ramp INL, best-fit line 1.35 to 0.45 V, dark frame (`inl`) | at most 0.98 mV | 0.11 to 0.21 mV | ff_hot, load 0.7 |
 | same, flat bright frame (`inl_bright`) | at most 0.98 mV | 0.11 to 0.21 mV | ff_hot, load 0.7 |
 | dark columns' code shift in a half-bright frame (`bank`, load 0.7) | within 0.5 LSB | 0 LSB | all |
-| acquisition from a discharged C_CAL: last ramp end (`acquire`) | within 8 mV | -0.60 to -0.12 mV | ff_hot, load 0.7 |
-| same, phases until the ramp end stays within 8 mV | at most 16 | 5 to 8 | ff_cold, load 0.7 |
+| acquisition from a discharged C_CAL: last ramp end (`acquire`) | within 8 mV | -0.18 to 0.16 mV | ff_hot, load 0.7 |
+| same, phases until the ramp end stays within 8 mV | at most 16 | 5 to 7 | tt, load 0.7 |
 | locked VCTRL inside the OTA's 52 dB range (`window`) | at least 0.1 V | 0.140 V | ff_hot, load 0.7 |
-| charge moved by S_CAL at VCTRL 0.3, 0.6 and 0.9 V (`charge`) | at most 4 fC | 70 to 139 fC, not met | ff_hot |
+| charge moved by S_CAL at VCTRL 0.3, 0.6 and 0.9 V (`charge`) | at most 4 fC | 0.15 to 0.20 fC | ff_hot |
+| same, mean + 3 sigma of 10 mismatch samples (ss_cold, ff_hot) | at most 4 fC | 0.39 fC | ss_cold |
 | sink output resistance, 1.35 to 0.45 V (`sink`) | at least 1 GOhm | 0.049 to 0.36 GOhm, not met | ss_hot, load 1.3 |
-| calibration phases from a discharged C_CAL, on the model | at most 16 | model not built | |
-| model against transistors | within 1 mV | model not built | |
+| calibration phases from a discharged C_CAL, model (`model`) | at most 16 | 7 to 8 | ff_cold |
+| model's calibrated ramp end against the transistors', load 1.0 (`match`) | within 1 mV | 0.008 to 0.080 mV | ff_hot |
+| DNL over all codes, model (stretch row, gates nothing) | at most 0.5 LSB | 0.34 to 0.73 LSB, not met | ss_cold |
+| logic bench around the model (`logic`, tt) | 0 failures | 0 | |
+| unknown outputs after reset, acq 0 and 1 (`reset`) | 0 | 0 | |
+| routed ws_ctrl, setup and hold slack, slow and fast, 5% derate (`flow`) | at least 0 ns | 0.161 and 0.136 ns | slow setup, fast hold |
+| routed ws_ctrl, route violations and unrouted nets | 0 | 0 | |
+
+The DNL comes from the first codes, for inputs within about 25 mV of VTOP, which the sink's
+turn-on shapes; from code 300 on it is under 0.006 LSB (doc/notes/ramp-start-excess.md). The
+datasheet (doc/datasheet.md) gives every row with its minimum, typical and maximum.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C), ff_cold
 (1.98 V, 0 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors following the

@@ -34,7 +34,7 @@ flat-panel X-ray detector with dual-gain active pixel sensors and column-paralle
 circuits", section IV.C, called the reference design below). We discharge a capacitor with one
 current instead. RAMP falls at I_R / C_TOT, where C_TOT is the output capacitor C_O, about 1 pF
 of wire, and the bank load C_L = 20 pF x load. The whole block, with its two columns, draws
-0.113 mW from the analog supply at tt (extracted core, CI run of commit 6a79917).
+0.115 mW from the analog supply at tt (extracted core, CI run of commit 4ac3e0b).
 
 A current into a capacitor is linear as long as the sink holds its current to the end of the
 ramp and the capacitance on RAMP changes neither with the voltage nor with the image. The
@@ -60,7 +60,7 @@ loads, for these reasons:
 - C_CAL follows the MIM corner.
 
 K is lowest at ss_hot, load 1.3, and highest at ff_cold, load 0.7 (0.32 and 0.91 on the
-extracted core, CI run of commit 6a79917). As in the reference design (section IV.C), a
+extracted core, CI run of commit 4ac3e0b). As in the reference design (section IV.C), a
 single-stage OTA keeps the loop first order, with C_CAL as its only integrator.
 
 VTOP is set again by S_RST in every 256-clock reset, so holding the ramp end holds the slope
@@ -175,7 +175,7 @@ Icarus with ws_ctrl itself. The ramp falls at I_R(VCTRL, RAMP) / C_TOT(RAMP), th
 the C_CAL node with its tabulated output current during calibration, S_CAL leaves its
 tabulated charge, and each comparator follows RAMP after its tabulated delay. Every table
 comes from block runs that the model and match benches make at their own corner, through the
-extracted core, and none is committed. The model's calibrated ramp end stays within 0.51 mV of
+extracted core, and none is committed. The model's calibrated ramp end stays within 0.08 mV of
 the transistors' at every corner (match bench, load 1.0), and the model needs 7 to 8
 calibration phases from a discharged C_CAL against 16 allowed. model/README.md gives the
 equations and the table that each block run makes.
@@ -270,50 +270,61 @@ Each row is one row of the specification or of the project's configuration, take
 estimate from .noise, since ngspice has no periodic noise analysis. The model rows (calibration
 phases on the model, model against transistors, and the DNL stretch row) come from the model
 bench, the logic rows from the logic bench and the reset test in Icarus, and the slack rows
-from the OpenROAD flow of ws_ctrl. None of these is built yet, so they read not run.
+from the OpenROAD flow of ws_ctrl. The table below is that of the sign-off run in `.ci/run` on
+a clean clone of commit 4ac3e0b (2026-12-23).
 
 <!-- characteristics: written by doc/datasheet/plots.py -->
 
-Written by doc/datasheet/plots.py from `/tmp/dshelper/inl`, `/tmp/dshelper/noise` and
-`/tmp/dshelper/acquire` (signoff sim, commit 467a806), which cover the corner tt. Min and max
-are over every figure of the row in these runs. Typ is the tt figure, or the range of the tt
-figures where there are several (loads, or the two bounds of a mismatch statistic). A row with
-no figure in these runs reads not run, and its conditions are those it is meant for. The noise,
-inl and acquire benches simulate ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their
-extracted layouts and ws_bias, ws_comp and ws_cout from their schematics.
+Written by doc/datasheet/plots.py from `build/signoff/whiteslope` (signoff run, commit
+4ac3e0b), which cover the corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Min and max are over
+every figure of the row in these runs. Typ is the tt figure, or the range of the tt figures
+where there are several (loads, or the two bounds of a mismatch statistic). A row with no
+figure in these runs reads not run, and its conditions are those it is meant for. The top,
+calib, loop, noise, inl, inl_bright, bank, acquire and window benches simulate ws_ccal, ws_ota,
+ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp, ws_cout and
+ws_park from their schematics. The ota bench simulates ws_ota from its extracted layouts. The
+charge bench simulates ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted
+layouts and ws_bias, ws_cout and ws_park from their schematics. The park bench simulates
+ws_ccal, ws_ota and ws_switch from their extracted layouts and ws_bias and ws_park from their
+schematics. The sink bench simulates ws_sink and ws_vi from their extracted layouts and ws_bias
+and ws_cout from their schematics. The comp and comp_cv benches simulate ws_comp from its
+schematics.
 
 | characteristic | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Ramp end less target, whole circuit and logic | tt | not run | not run | not run | mV | -8 to 8 |  | top |
-| Ramp end less target, whole circuit and logic | all 5 corners | not run | not run | not run | mV | -8 to 8 |  | top |
-| Code span of two inputs 0.8 V apart, even column | all 5 corners | not run | not run | not run | codes | 3211 to 3343 |  | top |
-| Code span of two inputs 0.8 V apart, odd column | all 5 corners | not run | not run | not run | codes | 3211 to 3343 |  | top |
-| Analog supply power, two columns | tt | not run | not run | not run | mW | at most 0.25 |  | top |
-| Ramp end less target after calibration, core | all 5 corners, load 0.7, 1, 1.3 | not run | not run | not run | mV | -8 to 8 |  | calib |
-| Ramp end less target after calibration, core, mismatch | all 5 corners, load 0.7, 1.3, mean +- 3 sigma of 10 samples | not run | not run | not run | mV | -8 to 8 |  | calib |
-| Error ratio over one calibration phase | all 5 corners, load 0.7, 1.3 | not run | not run | not run |  | -0.5 to 0.75 |  | loop |
-| Ramp-end noise, estimate from .noise | tt, load 0.7, 1.3 | 59.35 | 59.35 to 64.46 | 64.46 | uV rms | at most 100 | extracted and schematic | noise |
-| Ramp INL against a best-fit line, dark frame | tt, load 0.7, 1.3 | 0.1275 | 0.1275 to 0.1297 | 0.1297 | mV | at most 0.98 | extracted and schematic | inl |
-| Ramp INL against a best-fit line, flat bright frame | all 5 corners, load 0.7, 1.3 | not run | not run | not run | mV | at most 0.98 |  | inl_bright |
-| Dark-column code shift in a half-bright frame | all 5 corners, load 0.7 | not run | not run | not run | LSB | -0.5 to 0.5 |  | bank |
-| Ramp end after acquisition from a discharged C_CAL | tt, load 0.7, 1.3 | -0.4734 | -0.4734 to -0.2432 | -0.2432 | mV | -8 to 8 | extracted and schematic | acquire |
-| Phases until the ramp end stays in the band, transistors | tt, load 0.7, 1.3 | 7 | 7 | 7 | phases | at most 16 | extracted and schematic | acquire |
-| Phases until the ramp end stays in the band, model | all 5 corners | not run | not run | not run | phases | at most 16 | model | model |
-| Calibrated ramp end, model against transistors | all 5 corners | not run | not run | not run | mV | at most 1 | model and transistors | match |
-| DNL over all 4096 codes | all 5 corners | not run | not run | not run | LSB | at most 0.5 (stretch) | model | model |
-| Locked VCTRL inside the OTA's 52 dB range, margin | all 5 corners, load 0.7, 1.3 | not run | not run | not run | V | at least 0.1 |  | window |
-| OTA sign (1: sinks while the held ramp is above the target) | all 5 corners | not run | not run | not run |  | 1 |  | ota |
-| Charge moved onto C_CAL by S_CAL | all 5 corners | not run | not run | not run | fC | at most 4 |  | charge |
-| Sink output resistance, 1.35 to 0.45 V | all 5 corners, load 0.7, 1.3 | not run | not run | not run | GOhm | at least 1 |  | sink |
-| Lowest RAMP with the sink current within 1% | all 5 corners, load 0.7, 1.3 | not run | not run | not run | V | at most 0.4 |  | sink |
-| Comparator delay at 1.30 V less that at 0.50 V | all 5 corners | not run | not run | not run | ns | -44 to 44 |  | comp |
-| Comparator RAMP-side capacitance, span over the ramp | all 5 corners | not run | not run | not run | fF | at most 1 |  | comp_cv |
-| Charge of a bright column less a dark one | all 5 corners | not run | not run | not run | fC | -0.47 to 0.47 |  | comp_cv |
-| Logic bench failures | tt | not run | not run | not run |  | at most 0 | logic, Icarus | logic |
-| Unknown outputs after reset | tt | not run | not run | not run |  | at most 0 | logic, Icarus | reset |
-| Setup slack, slow and fast corners, 5% derate | tt | not run | not run | not run | ns | at least 0 | routed logic, OpenROAD | flow |
-| Hold slack, slow and fast corners, 5% derate | tt | not run | not run | not run | ns | at least 0 | routed logic, OpenROAD | flow |
-| Route violations and unrouted nets | tt | not run | not run | not run |  | at most 0 | routed logic, OpenROAD | flow |
+| Ramp end less target, whole circuit and logic | tt | 0.4171 | 0.4171 | 0.4171 | mV | -8 to 8 | extracted and schematic | top |
+| Ramp end less target, whole circuit and logic | all 5 corners | -0.0574 | 0.4171 | 1.488 | mV | -8 to 8 | extracted and schematic | top |
+| Code span of two inputs 0.8 V apart, even column | all 5 corners | 3295 | 3300 | 3302 | codes | 3211 to 3343 | extracted and schematic | top |
+| Code span of two inputs 0.8 V apart, odd column | all 5 corners | 3296 | 3300 | 3303 | codes | 3211 to 3343 | extracted and schematic | top |
+| Analog supply power, two columns | tt | 0.1145 | 0.1145 | 0.1145 | mW | at most 0.25 | extracted and schematic | top |
+| Ramp end less target after calibration, core | all 5 corners, load 0.7, 1, 1.3 | -0.1204 | 0.0442 to 0.0977 | 0.7386 | mV | -8 to 8 | extracted and schematic | calib |
+| Ramp end less target after calibration, core, mismatch | all 5 corners, load 0.7, 1.3, mean +- 3 sigma of 10 samples | -0.976 | -0.7696 to 1.087 | 1.844 | mV | -8 to 8 | extracted and schematic | calib |
+| Error ratio over one calibration phase | all 5 corners, load 0.7, 1.3 | 0.09383 | 0.4168 to 0.4643 | 0.6775 |  | -0.5 to 0.75 | extracted and schematic | loop |
+| Ramp-end noise, estimate from .noise | all 5 corners, load 0.7, 1.3 | 47.19 | 59.37 to 64.47 | 79.03 | uV rms | at most 100 | extracted and schematic | noise |
+| Ramp INL against a best-fit line, dark frame | all 5 corners, load 0.7, 1.3 | 0.1057 | 0.1237 to 0.1298 | 0.2061 | mV | at most 0.98 | extracted and schematic | inl |
+| Ramp INL against a best-fit line, flat bright frame | all 5 corners, load 0.7, 1.3 | 0.1103 | 0.1277 to 0.1342 | 0.2097 | mV | at most 0.98 | extracted and schematic | inl_bright |
+| Dark-column code shift in a half-bright frame | all 5 corners, load 0.7 | 0 | 0 | 0 | LSB | -0.5 to 0.5 | extracted and schematic | bank |
+| Ramp end after acquisition from a discharged C_CAL | all 5 corners, load 0.7, 1.3 | -0.1785 | -0.0143 to -0.0019 | 0.1623 | mV | -8 to 8 | extracted and schematic | acquire |
+| Phases until the ramp end stays in the band, transistors | all 5 corners, load 0.7, 1.3 | 5 | 7 | 7 | phases | at most 16 | extracted and schematic | acquire |
+| Phases until the ramp end stays in the band, model | all 5 corners | 7 | 7 | 8 | phases | at most 16 | model | model |
+| Calibrated ramp end, model against transistors | all 5 corners | 0.0085 | 0.0105 | 0.0803 | mV | at most 1 | model and transistors | match |
+| DNL over all 4096 codes | all 5 corners | 0.3398 | 0.5023 | 0.7275 | LSB | at most 0.5 (stretch) | model | model |
+| Locked VCTRL inside the OTA's 52 dB range, margin | all 5 corners, load 0.7, 1.3 | 0.1402 | 0.405 to 0.431 | 0.4875 | V | at least 0.1 | extracted and schematic | window |
+| OTA sign (1: sinks while the held ramp is above the target) | all 5 corners | 1 | 1 | 1 |  | 1 | extracted | ota |
+| Charge moved onto C_CAL by S_CAL | all 5 corners | 0.15 | 0.1526 | 0.1974 | fC | at most 4 | extracted and schematic | charge |
+| Park follower, VPARK less VCTRL | all 5 corners | 1.624 | 1.624 | 2.059 | mV | at most 3 | extracted and schematic | park |
+| Park follower phase margin | all 5 corners | 59.14 | 61.03 | 62.53 | deg | at least 45 | extracted and schematic | park |
+| Sink output resistance, 1.35 to 0.45 V | all 5 corners, load 0.7, 1.3 | 0.04882 | 0.1346 to 0.215 | 0.3552 | GOhm | at least 1 | extracted and schematic | sink |
+| Lowest RAMP with the sink current within 1% | all 5 corners, load 0.7, 1.3 | 0.2216 | 0.246 to 0.2558 | 0.3033 | V | at most 0.4 | extracted and schematic | sink |
+| Comparator delay at 1.30 V less that at 0.50 V | all 5 corners | -17.86 | -17.86 | -6.152 | ns | -44 to 44 | schematic | comp |
+| Comparator RAMP-side capacitance, span over the ramp | all 5 corners | 0.09176 | 0.1029 | 0.1119 | fF | at most 1 | schematic | comp_cv |
+| Charge of a bright column less a dark one | all 5 corners | 1.38e-05 | 1.925e-05 | 3.907e-05 | fC | -0.47 to 0.47 | schematic | comp_cv |
+| Logic bench failures | tt | 0 | 0 | 0 |  | at most 0 | logic, Icarus | logic |
+| Unknown outputs after reset | tt | 0 | 0 | 0 |  | at most 0 | logic, Icarus | reset |
+| Setup slack, slow and fast corners, 5% derate | tt | 0.161 | 0.161 | 0.161 | ns | at least 0 | routed logic, OpenROAD | flow |
+| Hold slack, slow and fast corners, 5% derate | tt | 0.136 | 0.136 | 0.136 | ns | at least 0 | routed logic, OpenROAD | flow |
+| Route violations and unrouted nets | tt | 0 | 0 | 0 |  | at most 0 | routed logic, OpenROAD | flow |
+| charge_per_phase with the park follower's and the OTA's mismatch, mean + 3 sigma of a fixed-seed mismatch run | ss_cold, ff_hot, mean +- 3 sigma of 10 samples | 0.04696 | no tt run | 0.3926 | fC | at most 4 | extracted and schematic | charge |
 
 <!-- end of characteristics -->
 
@@ -325,28 +336,29 @@ extracted layouts and ws_bias, ws_comp and ws_cout from their schematics.
 
 *Figure 1. Ramp of the inl bench (top) and its deviation from the least-squares line between
 1.35 and 0.45 V (bottom), as meas/inl.py fits it. Dashed lines are the heavier load. Source:
-extracted and schematic netlists, at tt, load 0.7, 1.3, from the signoff sim folder
-`/tmp/dshelper/inl`, commit 467a806. The inl bench simulates ws_ccal, ws_ota, ws_sink,
-ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from their
-schematics.*
+extracted and schematic netlists, at tt, ss_cold, ss_hot, ff_cold, ff_hot, load 0.7, 1.3, from
+the signoff run folder `build/signoff/whiteslope`, commit 4ac3e0b. The inl bench simulates
+ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias,
+ws_comp, ws_cout and ws_park from their schematics.*
 
 ![Lock from a discharged C_CAL](datasheet/lock.png)
 
 *Figure 2. Ramp end less the target after each calibration phase, from VCTRL at VDDA through
-the seven acquisition phases and the normal ones (acquire bench, points). The band is 8 mV. The
-model bench is not in these runs. Source: extracted and schematic netlists, at tt, load 0.7,
-1.3, from the signoff sim folder `/tmp/dshelper/acquire`, commit 467a806. The acquire bench
-simulates ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and
-ws_bias, ws_comp and ws_cout from their schematics.*
+the seven acquisition phases and the normal ones (acquire bench, points). The band is 8 mV.
+Dashed lines are the model bench's record. Source: extracted and schematic netlists and the
+model, at tt, ss_cold, ss_hot, ff_cold, ff_hot, load 0.7, 1.3, from the signoff run folder
+`build/signoff/whiteslope`, commit 4ac3e0b. The acquire bench simulates ws_ccal, ws_ota,
+ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp, ws_cout and
+ws_park from their schematics.*
 
 ![Ramp-end noise terms](datasheet/noise.png)
 
 *Figure 3. Ramp-end noise estimated from .noise by meas/noise.py: the ramp's own term with the
 reset kT/C, the OTA charge sampled onto C_CAL, and their total, with the loop gain K of each
-run. Source: extracted and schematic netlists, at tt, load 0.7, 1.3, from the signoff sim
-folder `/tmp/dshelper/noise`, commit 467a806. The noise bench simulates ws_ccal, ws_ota,
-ws_sink, ws_switch and ws_vi from their extracted layouts and ws_bias, ws_comp and ws_cout from
-their schematics.*
+run. Source: extracted and schematic netlists, at tt, ss_cold, ss_hot, ff_cold, ff_hot, load
+0.7, 1.3, from the signoff run folder `build/signoff/whiteslope`, commit 4ac3e0b. The noise
+bench simulates ws_ccal, ws_ota, ws_sink, ws_switch and ws_vi from their extracted layouts and
+ws_bias, ws_comp, ws_cout and ws_park from their schematics.*
 
 ![Drawn core](datasheet/core.png)
 
@@ -371,7 +383,8 @@ ws_comp columns are simulated from their schematics.
 
 ## Open items
 
-- The sink's output resistance is 0.049 to 0.36 GOhm against 1 GOhm (same run), lowest at
+- The sink's output resistance is 0.049 to 0.36 GOhm against 1 GOhm (CI run of commit
+  4ac3e0b), lowest at
   ss_hot, load 1.3. The INL rows carry the effect and read at most 0.21 mV.
 - In the first acquisition phase at ff, OTA_OUT sits at VDDA while the pair's well is on TAIL,
   which forward-biases the drain-to-well junction of the output-side drain segment by up to
