@@ -297,7 +297,7 @@ VCTRL, noise and power through concrete cases, and found U2 to U4; no serious fa
      - ``charge`` (row ``charge_per_phase``), ``park`` (rows ``park_offset`` and
        ``park_phase_margin``) at five corners.
      - ``charge_per_phase`` reads 0.15 to 0.20 fC, the follower's offset is at most 2.1 mV
-       and its phase margin at least 59 deg (block runs of the change).
+       and its phase margin at least 59 deg (CI run of commit 4ac3e0b).
    * - U2
      - ``park_offset`` and ``charge_per_phase`` are judged at nominal only. With the pair's,
        the load's and the OTA's mismatch, VPARK - VCTRL reaches 6.2 to 6.4 mV at 3 sigma,
@@ -308,7 +308,7 @@ VCTRL, noise and power through concrete cases, and found U2 to U4; no serious fa
        the offset budget.
      - ``charge`` with 10 samples at ss_cold and ff_hot (row
        ``charge_per_phase_mismatch``).
-     - See the CI run in README.
+     - 0.39 fC at mean + 3 sigma (CI run of commit 4ac3e0b).
    * - U3
      - The datasheet and README still described the replica park and its 70 to 139 fC.
      - minor
@@ -322,4 +322,5 @@ VCTRL, noise and power through concrete cases, and found U2 to U4; no serious fa
      - ``benches/model_current.sp`` holds ws_park; ws_rampgen and that bench put 50 fF on
        VCTRL.
      - ``model``, ``match`` and ``logic``.
-     - See the CI run in README.
+     - cal_phases 7 to 8, model against transistors 0.008 to 0.080 mV, logic bench 0
+       failures (CI run of commit 4ac3e0b).

@@ -520,8 +520,9 @@ def plot_noise(runs, corners, out, stamp):
                               (0.0, "ccal_term", "OTA onto C_CAL"),
                               (width, "total", "total")):
         axis.bar(place + offset, [term[key] * 1e6 for term in terms], width, label=name)
-    axis.set_xticks(place, [f"{run_label(corner, load)}\nK {term['loop_gain_k']:.2f}"
-                            for (corner, load, _), term in zip(found, terms)], fontsize=7)
+    axis.set_xticks(place, [f"{corner}\n" + ("" if load is None else f"load {number(load)}\n")
+                            + f"K {term['loop_gain_k']:.2f}"
+                            for (corner, load, _), term in zip(found, terms)], fontsize=6)
     axis.set_ylabel("ramp-end noise (uV rms)")
     axis.grid(axis="y", alpha=0.3)
     axis.legend(fontsize=8)
