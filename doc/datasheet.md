@@ -177,7 +177,7 @@ tabulated charge, and each comparator follows RAMP after its tabulated delay. Ev
 comes from block runs that the model and match benches make at their own corner, through the
 extracted core, and none is committed. The model's calibrated ramp end stays within 0.08 mV of
 the transistors' at every corner (match bench, load 1.0), and the model needs 7 to 8
-calibration phases from a discharged C_CAL against 16 allowed. model/README.md gives the
+calibration phases from a discharged C_CAL against 16 allowed (CI run of commit 4ac3e0b). model/README.md gives the
 equations and the table that each block run makes.
 
 ## Ports
