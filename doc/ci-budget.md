@@ -8,7 +8,8 @@ clean clone of commit 4ac3e0b beside ../shared on this machine's 8 cores, with a
 and nothing else running: its spec check took 788 s, its faults check 813 s, and `.ci/run` as
 a whole 1626 s (27.1 minutes), against the specification's aim of 30 minutes. The clone of
 de4fbad before it, with the same benches but no charge mismatch row, took 1729 s (spec 841 s,
-faults 865 s).
+faults 865 s), and a clone of 953dc62 after it, whose circuits and benches are those of
+4ac3e0b, took 1720 s (spec 870 s, faults 822 s) and printed the same figures.
 
 Each bench's runs are a corner, load and mismatch sample each. The time of a run is from the
 first to the last file written in its run folder, with the machine loaded by the rest of the
