@@ -22,16 +22,10 @@ class LogicBenchError(RuntimeError):
 
 
 def compile_bench(folder, root=ROOT):
-    sources = [root / name for name in blocks.MODEL_SOURCES + [TESTBENCH]]
-    missing = [str(source) for source in sources if not source.is_file()]
-    if missing:
-        raise LogicBenchError(f"missing {', '.join(missing)}")
-    program = folder / f"{TOP}.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", TOP,
-                             *map(str, sources)], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise LogicBenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    return program
+    try:
+        return blocks.compile_model(folder, TESTBENCH, TOP, root)
+    except RuntimeError as error:
+        raise LogicBenchError(str(error)) from error
 
 
 def read_log(text):

@@ -15,13 +15,6 @@ LOADS = (0.7, 1.0, 1.3)
 FRAMES = 40          # seven acquisition phases and 33 normal ones
 
 
-def comp_delay(folder):
-    """Comparator delay (s) against level at the calibrated slope, from the model's table."""
-    table = np.loadtxt(folder / "model_comp.txt", skiprows=3, ndmin=2)
-    levels = np.array(blocks.COMP_LEVELS)
-    return lambda level: np.interp(level, levels, table[0]) * 1e-9
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -35,7 +28,7 @@ def main():
 
     # LOCK FROM A DISCHARGED C_CAL AND THE LOCKED RAMP
     program = blocks.compile_model(folder)
-    delay = comp_delay(folder)
+    delay = blocks.comp_delay(folder)
     worst_phases = 0
     worst_dnl = 0.0
     with open(folder / "lock.txt", "w") as record:

@@ -196,12 +196,24 @@ def make_tables(folder, load=1.0):
 
 
 # MODEL RUNS
-def compile_model(folder, testbench="model/ws_model_tb.sv", top="ws_model_tb"):
+def compile_model(folder, testbench="model/ws_model_tb.sv", top="ws_model_tb", root=ROOT):
+    """The logic, the model and a testbench compiled by Icarus into folder."""
+    sources = [root / name for name in MODEL_SOURCES + [testbench]]
+    missing = [str(source) for source in sources if not source.is_file()]
+    if missing:
+        raise RuntimeError(f"missing {', '.join(missing)}")
     program = folder / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top,
-                    *(str(ROOT / source) for source in MODEL_SOURCES), str(ROOT / testbench)],
-                   check=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top,
+                             *map(str, sources)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     return program
+
+
+def comp_delay(folder):
+    """Comparator delay (s) against level at the calibrated slope, from the model's table."""
+    table = np.loadtxt(folder / "model_comp.txt", skiprows=3, ndmin=2)
+    return lambda level: np.interp(level, COMP_LEVELS, table[0]) * 1e-9
 
 
 def run_model(folder, program, name, **settings):

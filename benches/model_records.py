@@ -56,10 +56,7 @@ def main(argv):
 
         # RAMP OVER ALL CODES
         ramp = np.loadtxt(folder / f"{name}_ramp.txt", ndmin=2)
-        delay_table = np.loadtxt(folder / "model_comp.txt", skiprows=3, ndmin=2)[0]
-        transitions = transition_levels(
-            ramp[:, 0] * 1e-9, ramp[:, 1],
-            lambda level: np.interp(level, blocks.COMP_LEVELS, delay_table) * 1e-9)
+        transitions = transition_levels(ramp[:, 0] * 1e-9, ramp[:, 1], blocks.comp_delay(folder))
         values = dnl(transitions)
         lines.append(f"|  | ramp: {len(values)} codes, DNL {np.min(values):+.4f} to "
                      f"{np.max(values):+.4f} LSB, INL {1e3 * inl(ramp[:, 0] * 1e-9, ramp[:, 1]):.4f}"

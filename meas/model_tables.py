@@ -9,16 +9,22 @@ RAMP_CLOCKS = 4096
 CHARGE_LINE = re.compile(r"^VCTRL (\S+) V: switch charge (\S+) fC")
 
 
-def read_blocks(path, count):
-    """Splits a wrdata file of `count` equal sweeps into (scale, values[count, points])."""
+def read_sweeps(path, count, columns):
+    """A wrdata file of `count` equal sweeps as an array [count, points, columns]."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from error
-    if data.shape[1] != 2:
-        raise ValueError(f"{path}: expected two columns, found {data.shape[1]}")
+    if data.shape[1] != columns:
+        raise ValueError(f"{path}: expected {columns} columns, found {data.shape[1]}")
     if count < 1 or len(data) % count:
         raise ValueError(f"{path}: {len(data)} lines do not split into {count} sweeps")
+    return data.reshape(count, len(data) // count, columns)
+
+
+def read_blocks(path, count):
+    """Splits a wrdata file of `count` equal sweeps into (scale, values[count, points])."""
+    data = read_sweeps(path, count, 2).reshape(-1, 2)
     points = len(data) // count
     scale = data[:points, 0]
     if not np.allclose(data[:, 0].reshape(count, points), scale, atol=1e-9):
@@ -34,16 +40,8 @@ def read_transient_sweeps(path, count, grid):
     Each sweep takes VCTRL up and back down. The mean of the two halves cancels the current
     that the moving gate displaces.
     """
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from error
-    if data.shape[1] != 3:
-        raise ValueError(f"{path}: expected three columns, found {data.shape[1]}")
-    if count < 1 or len(data) % count:
-        raise ValueError(f"{path}: {len(data)} lines do not split into {count} sweeps")
     result = []
-    for sweep in data.reshape(count, len(data) // count, 3):
+    for sweep in read_sweeps(path, count, 3):
         turn = int(np.argmax(sweep[:, 1]))
         halves = []
         for part in (sweep[:turn + 1], sweep[turn:][::-1]):
