@@ -54,8 +54,9 @@ def figure(figures, name, deck):
 
 
 # OTA
-def ota_tables(folder, header, netlist):
-    extra = ".control\n" + listing("ota_differences", OTA_DIFFERENCES) + ".endc\n"
+def ota_tables(folder, header, netlist, vctrl_park):
+    extra = f".param vctrl_park = {vctrl_park:.6f}\n.control\n" \
+        + listing("ota_differences", OTA_DIFFERENCES) + ".endc\n"
     figures, _ = run_deck("model_ota", deck_text("benches/model_ota.sp", header, netlist, extra),
                           folder)
     figure(figures, "model_ota_sweeps", "model_ota")
@@ -144,10 +145,14 @@ def comp_table(folder, header, netlist):
 
 
 # ONE OPEN-LOOP FRAME
-def frame_check(folder, header, netlist, load, current, capacitance, c_inn):
+def lock_preset(current, capacitance):
+    """VCTRL at which the tables end the ramp on the target."""
+    return tables.preset_for_end(current, capacitance, VTOP, VTGT, 0.0,
+                                 float(current[0][-1]) - 0.01)
+
+
+def frame_check(folder, header, netlist, load, current, capacitance, c_inn, preset):
     """Top and ramp-end steps from one transistor frame at the preset that the tables give."""
-    preset = tables.preset_for_end(current, capacitance, VTOP, VTGT, 0.0,
-                                   float(current[0][-1]) - 0.01)
     extra = with_load(header, load) + f".control\nalterparam vic = {preset:.6f}\n.endc\n"
     figures, _ = run_deck("model_ramp", deck_text("benches/model_ramp.sp", header, netlist, extra),
                           folder)
@@ -178,13 +183,14 @@ def frame_check(folder, header, netlist, load, current, capacitance, c_inn):
 def make_tables(folder, load=1.0):
     """Every table of the model in folder, from block runs at this corner. Returns a summary."""
     header, netlist = corner_files()
-    summary = ota_tables(folder, header, netlist)
     capacitance = frame_tables(folder, header, netlist, load)
     current = current_tables(folder, header, netlist)
+    preset = lock_preset(current, capacitance)
+    summary = ota_tables(folder, header, netlist, preset)
     summary["charge"] = charge_table(folder, header, netlist)
     summary["delays"] = comp_table(folder, header, netlist)
     summary.update(frame_check(folder, header, netlist, load, current, capacitance,
-                               summary["c_inn"]))
+                               summary["c_inn"], preset))
     vdda = float(current[0][-1])
     with open(folder / "model_scalars.txt", "w") as handle:
         handle.write(f"top_step {summary['top_step']:.9g}\n")

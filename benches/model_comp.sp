@@ -6,7 +6,7 @@ vhalf HALF 0 {vdd / 2}
 vbias_supply bias_supply 0 {vdd}
 icbias bias_supply IBIAS_C 1u
 rcbias bias_supply IBIAS_C 100meg
-xcbias VDDA 0 IBIAS_C VBN_C VBP_C VBC_C VPARK_C ws_bias
+xcbias VDDA 0 IBIAS_C VBN_C VBP_C VBC_C ws_bias
 
 * STIMULUS
 * Ten short ramps, each starting 0.1 V above its column input: five input levels at the

@@ -19,7 +19,7 @@ vphi_cal PHI_CAL 0 0
 * The blocks that carry I_R and load VCTRL, wired as in ws_rampgen, with VCTRL and RAMP
 * forced. The wire estimate on VCTRL is ws_rampgen's.
 cw_vctrl VCTRL 0 50f
-xbias VDDA 0 IBIAS VBN VBP VBC VPARK_REPLICA ws_bias
+xbias VDDA 0 IBIAS VBN VBP VBC ws_bias
 xpark VDDA 0 VBP VCTRL VPARK VPARK ws_park
 xswitch VDDA 0 PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN VBC VCG OTA_OUT VCTRL
 + VPARK ws_switch

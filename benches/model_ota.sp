@@ -2,17 +2,21 @@
 
 * OTA COPY
 * Biased by a ws_bias copy, as the window bench does. OUT is held by vmout, whose current is
-* what the OTA pushes into C_CAL.
+* what the OTA pushes into C_CAL. The park follower sets OUT's level outside calibration, at
+* the VCTRL that the model's tables give for the lock.
 .param vd = 0
+.param vctrl_park = 0.6
 vdda VDDA 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 imbias bias_supply IBIAS_M 1u
 rmbias bias_supply IBIAS_M 100meg
-xmbias VDDA 0 IBIAS_M VBN_M VBP_M VBC_M VPARK_M ws_bias
+xmbias VDDA 0 IBIAS_M VBN_M VBP_M VBC_M ws_bias
 xmota VDDA 0 VBP_M mtgt minn mout ws_ota
 vmtgt mtgt 0 0.4
 vminn minn 0 dc {0.4 + vd} ac 1
 vmout mout 0 0.6
+vmctrl mctrl 0 {vctrl_park}
+xmpark VDDA 0 VBP_M mctrl mpark mpark ws_park
 
 .control
 set num_threads=1
@@ -20,7 +24,7 @@ set num_threads=1
 * OPERATING POINT AND INPUT CAPACITANCE
 * One AC point at 10 kHz on the INN gate, with OUT held at VPARK.
 op
-let vpark = v(vpark_m)
+let vpark = v(mpark)
 let sweep_end = v(vdda)
 set vpark = "$&vpark"
 set sweep_end = "$&sweep_end"

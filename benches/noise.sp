@@ -9,7 +9,7 @@
 * Copies of the bias, V-to-I branch, sink and OTA, each held at the operating point whose
 * current noise the frame integrates: the sink at mid-ramp, the OTA balanced at the locked VCTRL.
 .param vctrl_noise = 0.6
-xnbias VDDA 0 IBIAS_N VBN_N VBP_N VBC_N VPARK_N ws_bias
+xnbias VDDA 0 IBIAS_N VBN_N VBP_N VBC_N ws_bias
 inbias bias_supply IBIAS_N 1u
 rnbias bias_supply IBIAS_N 100meg
 vnctrl VDDA nctrl {vdd - vctrl_noise}

@@ -4,7 +4,7 @@
 .include $ROOT/benches/supplies.inc
 
 * BIAS
-xbias VDDA 0 IBIAS VBN VBP VBC VPARK_REPLICA ws_bias
+xbias VDDA 0 IBIAS VBN VBP VBC ws_bias
 
 * FOLLOWER
 * The loop is closed through vprobe, from VPARK to FB, which with iprobe carries the two

@@ -9,7 +9,8 @@ VREF VREF 0 {vdd}
 * BIAS
 IBIAS VREF IBIAS 1u
 RBIAS VREF IBIAS 100Meg
-xbias VDDB 0 IBIAS VBN VBP VBC VPARK ws_bias
+xbias VDDB 0 IBIAS VBN VBP VBC ws_bias
+xpark VDDA 0 VBP VCTRL VPARK VPARK ws_park
 
 * V-TO-I AND SINK
 * VCG sits on VBC, as while the ramp runs.

@@ -7,7 +7,7 @@ vdda VDDA 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 iwbias bias_supply IBIAS_W 1u
 rwbias bias_supply IBIAS_W 100meg
-xwbias VDDA 0 IBIAS_W VBN_W VBP_W VBC_W VPARK_W ws_bias
+xwbias VDDA 0 IBIAS_W VBN_W VBP_W VBC_W ws_bias
 xwota VDDA 0 VBP_W wtgt winn wout ws_ota
 vwtgt wtgt 0 0.4
 vwinn winn 0 {0.4 + inn_offset}

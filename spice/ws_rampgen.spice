@@ -3,7 +3,7 @@
 .subckt ws_rampgen VDDA VSSA VTOP VTGT IBIAS PHI_RST PHI_RAMP PHI_SMP PHI_CAL RAMP VBN VBP
 
 * BIAS
-xbias VDDA VSSA IBIAS VBN VBP VBC VPARK_REPLICA ws_bias
+xbias VDDA VSSA IBIAS VBN VBP VBC ws_bias
 
 * PARK
 * OTA_OUT is parked on a follower of VCTRL, so that S_CAL closes with almost no charge to share.

@@ -10,7 +10,6 @@ C {ipin.sym} -200 -320 0 0 {name=p3 lab=IBIAS}
 C {opin.sym} -200 -280 0 0 {name=p4 lab=VBN}
 C {opin.sym} -200 -240 0 0 {name=p5 lab=VBP}
 C {opin.sym} -200 -200 0 0 {name=p6 lab=VBC}
-C {opin.sym} -200 -160 0 0 {name=p7 lab=VPARK}
 T {REFERENCE DIODE} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN0
 L=2
@@ -189,80 +188,3 @@ C {lab_pin.sym} 1280 200 0 0 {name=l25 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1320 230 0 1 {name=l26 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1320 200 0 1 {name=l27 sig_type=std_logic lab=VSSA}
 T {near triode at 4 uA, holds about 0.28 V on the sink main devices} 1390 180 0 0 0.2 0.2 {}
-T {VPARK, QUARTER SCALE OF WS_VI} 1800 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -450 0 0 {name=RP1
-W=0.69
-L=14
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1900 -480 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1900 -420 0 1 {name=l29 sig_type=std_logic lab=PR1}
-C {lab_pin.sym} 1880 -450 0 0 {name=l30 sig_type=std_logic lab=VDDA}
-T {R_S unit, four in series for 4x R_S} 1960 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2150 -450 0 0 {name=RP2
-W=0.69
-L=14
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2150 -480 0 1 {name=l31 sig_type=std_logic lab=PR1}
-C {lab_pin.sym} 2150 -420 0 1 {name=l32 sig_type=std_logic lab=PR2}
-C {lab_pin.sym} 2130 -450 0 0 {name=l33 sig_type=std_logic lab=VDDA}
-T {as RP1} 2210 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 -450 0 0 {name=RP3
-W=0.69
-L=14
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2400 -480 0 1 {name=l34 sig_type=std_logic lab=PR2}
-C {lab_pin.sym} 2400 -420 0 1 {name=l35 sig_type=std_logic lab=PR3}
-C {lab_pin.sym} 2380 -450 0 0 {name=l36 sig_type=std_logic lab=VDDA}
-T {as RP1} 2460 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2650 -450 0 0 {name=RP4
-W=0.69
-L=14
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2650 -480 0 1 {name=l37 sig_type=std_logic lab=PR3}
-C {lab_pin.sym} 2650 -420 0 1 {name=l38 sig_type=std_logic lab=PSRC}
-C {lab_pin.sym} 2630 -450 0 0 {name=l39 sig_type=std_logic lab=VDDA}
-T {as RP1} 2710 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=MP3
-L=1
-W=40
-nf=1
-mult=1
-ad=11.6 pd=80.58
-as=11.6 ps=80.58
-nrd=0.0072 nrs=0.0072
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
-}
-C {lab_pin.sym} 1920 -230 0 1 {name=l40 sig_type=std_logic lab=PSRC}
-C {lab_pin.sym} 1920 -170 0 1 {name=l41 sig_type=std_logic lab=VPARK}
-C {lab_pin.sym} 1880 -200 0 0 {name=l42 sig_type=std_logic lab=VPARK}
-C {lab_pin.sym} 1920 -200 0 1 {name=l43 sig_type=std_logic lab=VDDA}
-T {one ws_vi unit at a quarter of its current} 1990 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MN3
-L=2
-W=4.4
-nf=1
-mult=1
-ad=1.276 pd=9.38
-as=1.276 ps=9.38
-nrd=0.0659 nrs=0.0659
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd m=@mult"
-}
-C {lab_pin.sym} 1920 -30 0 1 {name=l44 sig_type=std_logic lab=VPARK}
-C {lab_pin.sym} 1880 0 0 0 {name=l45 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1920 30 0 1 {name=l46 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1920 0 0 1 {name=l47 sig_type=std_logic lab=VSSA}
-T {4.4 uA, a quarter of the nominal 17.7 uA} 1990 -20 0 0 0.2 0.2 {}
