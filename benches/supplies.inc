@@ -9,7 +9,9 @@
 .param t_edge = 200p
 
 * SUPPLIES AND REFERENCES
-vdda vdda_source 0 {vdd}
+* VDDA can take one step of vdda_step at t_vdda_step, with a 10 ns edge.
+.param vdda_step = 0 t_vdda_step = 1
+vdda vdda_source 0 pwl(0 {vdd} {t_vdda_step} {vdd} {t_vdda_step + 10n} {vdd + vdda_step})
 rdda vdda_source VDDA 0.5
 cdda VDDA 0 1n
 vtop_source vtop_supply 0 1.4
