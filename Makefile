@@ -1,6 +1,7 @@
 CELLS   := ws_bias ws_park ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp
 CONFIGS := signoff/whiteslope.toml signoff/ws_switch.toml signoff/ws_ccal.toml signoff/ws_sink.toml \
-           signoff/ws_ota.toml signoff/ws_vi.toml
+           signoff/ws_ota.toml signoff/ws_vi.toml signoff/ws_cout.toml signoff/ws_comp.toml \
+           signoff/ws_bias.toml signoff/ws_park.toml
 RTL     := rtl/ws_gray_counter.sv rtl/ws_sync.sv rtl/ws_seq.sv rtl/ws_ctrl.sv
 PYTHON  ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -89,7 +90,7 @@ test: pytest logic signoff
 # Each block's shortest bench at the corners beyond the lock that the ranges allow, run
 # outside CI. doc/crossings.md records what they read.
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
-CROSSING_BENCHES := ota sink comp charge park calib loop window acquire
+CROSSING_BENCHES := ota sink booster comp charge park phase_levels calib loop window acquire
 
 crossings: netlist rtl setup
 	@mkdir -p build/crossings
