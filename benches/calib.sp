@@ -6,14 +6,14 @@
 .include $ROOT/benches/search.inc
 
 .control
-* LOCK FROM 5 MV OFF THE SEARCHED VCTRL
-* The loop, not the open-loop search, must bring the ramp end in: five calibration phases
-* take a 5 mV start error below 0.8 mV at the smallest loop gain (0.32), and a loop of the
-* wrong sign runs away past 8 mV.
-set frames = 6
+* LOCK FROM 1.2 MV OFF THE SEARCHED VCTRL
+* The loop, not the open-loop search, must bring the ramp end in: four calibration phases
+* take a 1.2 mV start error below 0.3 mV at the smallest loop gain (0.32), and a loop of the
+* wrong sign runs away past 8 mV where its gain is highest (16 mV at ff_cold, K of 0.91).
+set frames = 5
 let t_stop = ($frames - 1) * $t_frame + $t_hold_end + $tclk
 set t_stop = "$&t_stop"
-let start = $vic_lock + 0.005 / $slope_d
+let start = $vic_lock + 0.0012 / $slope_d
 set start = "$&start"
 alterparam vic = $start
 reset
@@ -29,8 +29,9 @@ while frame lt $frames
   let frame = frame + 1
 end
 
-* RESET SETTLING AND TOP ERROR
-let t_top = ($frames - 1) * $t_frame + $t_ramp_on - $tclk
+* TOP ERROR
+* The sink current runs through S_RST, so RAMP settles a few mV below VTOP.
+let t_top = ($frames - 1) * $t_frame + $t_reset_end - $tclk
 set t_top = "$&t_top"
 meas tran top find v(ramp) at=$t_top
 meas tran vtop_level find v(vtop) at=$t_top

@@ -3,7 +3,7 @@
 
 * PHASES
 vphi_rst phi_rst_drive 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {n_rst * tclk} {t_frame})
-vphi_ramp phi_ramp_drive 0 pulse(0 {vdd} {t_ramp_on} {t_edge} {t_edge} {n_ramp * tclk} {t_frame})
+vphi_ramp phi_ramp_drive 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {t_ramp_off} {t_frame})
 vphi_smp phi_smp_drive 0 pulse(0 {vdd} {t_smp_on} {t_edge} {t_edge} {(n_hold + n_cal + n_gap) * tclk} {t_frame})
 vphi_cal phi_cal_drive 0 pulse(0 {vdd} {t_cal_on} {t_edge} {t_edge} {n_cal * tclk} {t_frame})
 rphi_rst phi_rst_drive PHI_RST 200

@@ -13,7 +13,7 @@ let t_stop = $t_hold_end - 10 * $tclk
 set t_stop = "$&t_stop"
 alterparam vic = $vic_lock
 reset
-tran 1n $t_stop $t_ramp_on 10n
+tran 1n $t_stop $t_ramp_on 2.5n
 wrdata ramp.txt v(ramp)
 let t_end = $t_stop - $tclk
 set t_end = "$&t_end"

@@ -17,15 +17,14 @@ vphi_cal PHI_CAL 0 0
 
 * CURRENT PATH OF THE CORE
 * The blocks that carry I_R and load VCTRL, wired as in ws_rampgen, with VCTRL and RAMP
-* forced. The wire estimate on VCTRL is ws_rampgen's.
-cw_vctrl VCTRL 0 50f
+* forced.
 xbias VDDA 0 IBIAS VBN VBP VBC ws_bias
 xpark VDDA 0 VBP VCTRL VPARK VPARK ws_park
-xswitch VDDA 0 PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN VBC VCG OTA_OUT VCTRL
+xswitch VDDA 0 PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN SINK OTA_OUT VCTRL
 + VPARK ws_switch
 xccal VCTRL VDDA ws_ccal
 xvi VDDA VCTRL IIN ws_vi
-xsink 0 IIN RAMP VBC VCG ws_sink
+xsink VDDA 0 VBP VBC IIN SINK VCG VCG ws_sink
 vforce VCTRL 0 dc 0.6 ac 1 pwl(0 0 {sweep_time} {vdd} {2 * sweep_time} 0)
 .param sweep_time = 1m
 vprobe RAMP 0 dc 0.9

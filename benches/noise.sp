@@ -14,7 +14,7 @@ inbias bias_supply IBIAS_N 1u
 rnbias bias_supply IBIAS_N 100meg
 vnctrl VDDA nctrl {vdd - vctrl_noise}
 xnvi VDDA nctrl IIN_N ws_vi
-xnsink 0 IIN_N nramp VBC_N VBC_N ws_sink
+xnsink VDDA 0 VBP_N VBC_N IIN_N nramp VCG_N VCG_N ws_sink
 vnramp nramp 0 dc 0.9 ac 1
 hnramp sense_ramp 0 vnramp 1
 xnota VDDA 0 VBP_N ntgt ninn nout ws_ota

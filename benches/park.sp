@@ -15,7 +15,6 @@ xccal VCTRL VDDA ws_ccal
 xpark VDDA 0 VBP VCTRL VPARK FB ws_park
 vprobe VPARK FB dc 0 ac 0
 iprobe 0 VPARK dc 0 ac 0
-cw_vpark VPARK 0 40f
 
 * NEXT STAGE
 * S_PARK and S_CAL with the OTA output between them. S_CAL leads to a source of its own
@@ -30,7 +29,7 @@ rphi_cal phi_cal_drive PHI_CAL 200
 rphi_rst PHI_RST 0 200
 rphi_ramp PHI_RAMP 0 200
 rphi_smp PHI_SMP 0 200
-xswitch VDDA 0 PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN VBC VCG OTA_OUT
+xswitch VDDA 0 PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN SINK OTA_OUT
 + VCAL VPARK ws_switch
 xota VDDA 0 VBP VTGT OTA_INN OTA_OUT ws_ota
 vcal_source vcal_supply 0 0.6

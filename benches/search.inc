@@ -5,12 +5,14 @@ set num_threads=1
 
 op
 let tclk = v(time_clock)
+let t_reset_end = v(time_reset_end)
 let t_ramp_on = v(time_ramp)
 let t_quarter = t_ramp_on + 1024 * tclk
 let t_half = t_ramp_on + 2048 * tclk
 let t_hold_end = v(time_hold)
 let t_frame = v(time_frame)
 set tclk = "$&tclk"
+set t_reset_end = "$&t_reset_end"
 set t_ramp_on = "$&t_ramp_on"
 set t_quarter = "$&t_quarter"
 set t_half = "$&t_half"

@@ -13,11 +13,21 @@ xbias VDDB 0 IBIAS VBN VBP VBC ws_bias
 xpark VDDA 0 VBP VCTRL VPARK VPARK ws_park
 
 * V-TO-I AND SINK
-* VCG sits on VBC, as while the ramp runs.
+* PHI_RAMP is high, so that S_SINK joins the sink to RAMP as while the ramp runs.
 VC VCS 0 0.6
 RC VCS VCTRL 10k
 xvi VDDA VCTRL IIN ws_vi
-xsink 0 IIN RAMP VBC VBC ws_sink
+xsink VDDA 0 VBP VBC IIN SINK VCG VCG ws_sink
+VPHI PHI_RAMP 0 {vdd}
+RPHI PHI_RST 0 1k
+RSMP PHI_SMP 0 1k
+RCAL PHI_CAL 0 1k
+VTOP VTOP 0 1.4
+VTGT VTGT 0 0.4
+xswitch VDDA 0 PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN SINK OTA_OUT VCTRL
++ VPARK ws_switch
+CINN OTA_INN 0 200f
+COUT OTA_OUT 0 190f
 
 * RAMP NODE
 VR RAMPS 0 dc 0.9 ac 1
@@ -51,10 +61,11 @@ set vbn = "$&v(vbn)"
 set vbp = "$&v(vbp)"
 set vbc = "$&v(vbc)"
 set vds_main = "$&v(xsink.xout)"
+set vcg = "$&v(vcg)"
 let ibias_ua = -i(VDDB) * 1e6
 set ibias_ua = "$&ibias_ua"
-let ivi_ua = -i(VDDA) * 1e6
-set ivi_ua = "$&ivi_ua"
+let vdda_ua = -i(VDDA) * 1e6
+set vdda_ua = "$&vdda_ua"
 
 * OUTPUT SWEEP
 * Swept on to 0.1 V so that the knee is found even when it lies below 0.4 V.
@@ -87,11 +98,12 @@ echo "vctrl_lock_v = $vctrl_v"
 echo "vpark_v = $vpark"
 echo "sink_headroom_v = $headroom"
 echo "bias_supply_ua = $ibias_ua"
-echo "vi_current_ua = $ivi_ua"
+echo "vdda_current_ua = $vdda_ua"
 echo "vbn_v = $vbn"
 echo "vbp_v = $vbp"
 echo "vbc_v = $vbc"
 echo "sink_main_vds_v = $vds_main"
+echo "vcg_v = $vcg"
 .endc
 
 .end

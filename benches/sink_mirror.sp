@@ -8,14 +8,17 @@ IIN VREF IINS 17.7u
 RIN VREF IINS 100Meg
 VIN IINS IIN 0
 
-* CASCODE GATES
-* 0.87 V is the bias cell's VBC at tt (0.85 to 0.89 V over the corners, schematic). VCG
-* sits on the same level, as while the ramp runs.
+* BIASES
+* 0.87 V is the bias cell's VBC at tt (0.85 to 0.89 V over the corners, schematic). VBP comes
+* from a kit PMOS diode of the bias cell's unit size at 1 uA, as in ws_bias.
 VBCS VBCS 0 0.87
 RBC VBCS VBC 10k
-RCG VBCS VCG 10k
+VDDA VDDA 0 {vdd}
+xmbp VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+IBP VBP 0 1u
 
-xsink 0 IIN RAMP VBC VCG ws_sink
+* The booster closes its loop from VCG to FB, as in ws_rampgen.
+xsink VDDA 0 VBP VBC IIN RAMP VCG VCG ws_sink
 
 * RAMP HELD AT 0.9 V
 VR RAMPS 0 dc 0.9 ac 1

@@ -1,6 +1,9 @@
 * FRAME TIMING (clocks of 180 MHz)
 .param tclk = 5.5556n
 .param n_rst = 256 n_gap = 4 n_ramp = 4096 n_hold = 8 n_cal = 256
+* The sink is on RAMP from the start of reset to t_ramp_off; the ramp falls from t_reset_end, when
+* S_RST opens, and counting starts at t_ramp_on.
+.param t_reset_end = {n_rst * tclk}
 .param t_ramp_on = {(n_rst + n_gap) * tclk}
 .param t_ramp_off = {(n_rst + n_gap + n_ramp) * tclk}
 .param t_smp_on = {(n_rst + 2 * n_gap + n_ramp) * tclk}
@@ -28,6 +31,7 @@ rbias bias_supply IBIAS 100meg
 * Idle sources whose voltages carry the frame times, so that the times are set once.
 vtime_clock time_clock 0 {tclk}
 vtime_frame time_frame 0 {t_frame}
+vtime_reset_end time_reset_end 0 {t_start + t_reset_end}
 vtime_ramp time_ramp 0 {t_start + t_ramp_on}
 vtime_hold time_hold 0 {t_start + t_cal_on - tclk}
 vtime_cal time_cal 0 {n_cal * tclk}

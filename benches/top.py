@@ -22,12 +22,15 @@ def main():
         raise RuntimeError("lock search printed no positive slope_search")
     print(f"vctrl_search = {search['vctrl_search']:.6f}")
 
-    # WHOLE CIRCUIT WITH ITS LOGIC, 5 MV OFF LOCK
+    # WHOLE CIRCUIT WITH ITS LOGIC, 3 MV OFF LOCK
+    # Three phases leave 0.9 mV of the start at the smallest loop gain (0.32); a loop of the
+    # wrong sign grows it to 11 mV at tt. No start does both below 0.3 mV and past 8 mV in three
+    # phases: the ratio of the two is 22 even between ff_cold and ss_hot.
     # d_cosim runs on without its logic when the program is missing, so check it first.
     logic = ROOT / "build" / "rtl" / "ws_ctrl_cosim.vvp"
     if not logic.is_file():
         raise RuntimeError(f"{logic} is missing: run make rtl")
-    start = f".param vic = {search['vctrl_search'] + 0.005 / search['slope_search']:.6f}\n"
+    start = f".param vic = {search['vctrl_search'] + 0.003 / search['slope_search']:.6f}\n"
     figures, output = run_deck("top", deck_text("benches/top.sp", header, netlist, start),
                                folder)
     for line in output.splitlines():

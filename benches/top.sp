@@ -1,4 +1,4 @@
-* whiteslope top: whole circuit with its control logic from 5 mV off lock, then a dark frame and a signal frame
+* whiteslope top: whole circuit with its control logic from 3 mV off lock, then a dark frame and a signal frame
 
 .include $ROOT/spice/ws_rampgen.spice
 .include $ROOT/spice/ws_top.spice
@@ -55,8 +55,8 @@ bbank_image bank_image 0 V = '(1.30 - v(vin0_drive)) / 0.80'
 .include $ROOT/benches/bank_load.inc
 cwire RAMP 0 {20p * load - bank_columns * bank_mean}
 
-* START 5 MV OFF LOCK
-* vic lies 5 mV of ramp end above the locked VCTRL that benches/lock_search.sp finds with
+* START 3 MV OFF LOCK
+* vic lies 3 mV of ramp end above the locked VCTRL that benches/lock_search.sp finds with
 * bench phases, so that the loop, not the search, brings the ramp end in over two frames
 * before the dark frame; a loop of the wrong sign runs away. Icarus runs once in an ngspice
 * process, so the search can't share this deck's circuit.

@@ -24,8 +24,9 @@ set_max_delay $period -ignore_clock_latency -from $inputs
 set_false_path -hold -from $inputs
 
 # PHASE OUTPUTS
-# The phases go unclocked to the switch drivers of the ramp core. Allowing them 2 ns for the
-# level shifter and wire keeps each edge within the clock that launched it.
+# The phases go unclocked to the input inverters of ws_switch, which run on VDDA and take a
+# high level within 0.18 V of it, so no level shifter sits between. Allowing 2 ns for the
+# wire and those inverters keeps each edge within the clock that launched it.
 set phases [get_ports {phi_rst phi_ramp phi_smp phi_cal}]
 set_output_delay -max 2.0 -clock clk $phases
 set_output_delay -min 0.0 -clock clk $phases

@@ -1,5 +1,7 @@
-# Drawn with the kit's nfet_01v8 generator and guard ring, then flattened so that the
-# block is one cell with no generated subcells beside it in build/layout.
+# Drawn with the kit's nfet_01v8 and pfet_01v8 generators and guard ring, then flattened
+# so that the block is one cell with no generated subcells beside it in build/layout.
+
+source [file join [file dirname [info script]] primitives.tcl]
 
 set P 42.0                                ;# unit pitch, both rows
 set YM 8.4                                ;# main half-rows centred at -YM and +YM
@@ -9,35 +11,6 @@ set RING {-148.0 -17.6 148.0 32.4}        ;# guard ring contact centrelines
 # Slot order of the common centroid: the output unit sits on the centroid of the
 # four input units, with a dummy unit at either end.
 set SLOTS {dummy in in out in in dummy}
-
-proc area {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x y} {
-    area [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sky130::via2_draw
-}
-
-proc mcon {x y} {
-    area [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sky130::mcon_draw vert
-}
-
-proc tap {x1 x2 y} {
-    area $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    sky130::subconn_draw
-}
 
 proc slot_x {s} {
     return [expr {($s - 3) * $::P}]
@@ -78,8 +51,8 @@ rect metal1 [expr {$rl - 0.25}] [expr {$rb - 0.25}] [expr {$rr + 0.25}] [expr {$
 rect metal1 [expr {$rl - 0.25}] [expr {$rt - 0.25}] [expr {$rr + 0.25}] [expr {$rt + 0.25}]
 rect metal1 [expr {$rl - 0.25}] [expr {$rb - 0.25}] [expr {$rl + 0.25}] [expr {$rt + 0.25}]
 rect metal1 [expr {$rr - 0.25}] [expr {$rb - 0.25}] [expr {$rr + 0.25}] [expr {$rt + 0.25}]
-tap $rl $rr 0.0                           ;# between the main half-rows
-tap $rl $rr 17.5                          ;# between the main and cascode rows
+ptap $rl $rr 0.0                          ;# between the main half-rows
+ptap $rl $rr 17.5                         ;# between the main and cascode rows
 
 # MAIN ROWS
 # Columns at x - 20.29 (X), x (MID) and x + 20.29 (S) run through both half-rows;
@@ -168,7 +141,7 @@ for {set s 0} {$s < 7} {incr s} {
 # of the output cascode meets no IIN wire.
 rect metal2 [expr {$rl - 1.0}] 18.2 60.2 18.6                               ;# IIN feed
 rect metal2 [expr {$rl - 1.0}] 20.0 [expr {[slot_x 5] + 0.3}] 20.4          ;# VBC
-rect metal2 [expr {[slot_x 3] + 2.9}] 19.1 [expr {$rr + 1.0}] 19.5          ;# VCG
+rect metal2 [expr {[slot_x 3] + 2.9}] 19.1 13.7 19.5                        ;# FB
 foreach side {-1 1} {
     set near [expr {$side * ([slot_x 4] - 18.87)}]
     set far [expr {$side * ([slot_x 5] + 18.87)}]
@@ -180,7 +153,7 @@ foreach side {-1 1} {
     rect metal2 [expr {min($near, $far) - 0.2}] [expr {$y - 0.2}] [expr {max($near, $far) + 0.2}] [expr {$y + 0.2}]   ;# IIN
 }
 rect metal2 -20.5 [expr {$YC - 3.2}] 19.07 [expr {$YC - 2.8}]              ;# XOUT
-rect metal2 -12.78 [expr {$YC + 3.1}] 12.78 [expr {$YC + 3.5}]             ;# RAMP
+rect metal2 -12.78 [expr {$YC + 3.1}] 12.78 [expr {$YC + 3.5}]             ;# OUT
 
 # RISERS
 # XIN of each input half drops between its first two units. Both IIN risers take the
@@ -202,20 +175,146 @@ rect metal3 -60.2 -16.8 -59.8 18.6                                          ;# I
 via2 -20.29 [expr {$YC - 3.0}]
 rect metal3 -20.49 11.8 -20.09 [expr {$YC - 2.8}]                           ;# XOUT
 via2 0 [expr {$YC + 3.3}]
-rect metal3 -0.2 [expr {$YC + 3.1}] 0.2 [expr {$rt + 1.0}]                  ;# RAMP
+rect metal3 -0.2 [expr {$YC + 3.1}] 0.2 [expr {$rt + 1.0}]                  ;# OUT
+
+# BOOSTER
+# Above the ring, over the output unit, so that XOUT and XIN each reach their gate on one
+# metal3 riser from the cascode source buses. The loads lie just above the ring, which is
+# their substrate tap, and the pair and the tail above them in wells of their own, each
+# with its own tap strip. Both pairs sit side by side in the same orientation, between
+# dummies. NMOS gates are contacted below and PMOS gates above, because a drain column
+# cannot pass an L=2 or L=4 gate contact, and so the drains meet in straight columns.
+proc device {kind w l nf contact} {
+    set key $kind,$w,$l,$nf,$contact
+    if {[info exists ::devices($key)]} {return $::devices($key)}
+    set topc [expr {$contact eq "top"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 \
+        w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}]]
+    load $cell -silent
+    box values -1000000 -1000000 1000000 1000000
+    select area [expr {$kind eq "pfet" ? "pdiff" : "ndiff"}]
+    lassign [select bbox] dx1 dy1 dx2 dy2
+    select clear
+    box values -1000000 -1000000 1000000 1000000
+    select area polycont
+    lassign [select bbox] px1 py1 px2 py2
+    select clear
+    load ws_sink_draft -silent
+    set ::devices($key) [dict create cell $cell \
+        x [expr {($dx1 + $dx2) * 0.0025}] y [expr {$dy1 * 0.005}] \
+        strip [list [expr {$px1 * 0.005 - 0.03}] [expr {$py1 * 0.005 - 0.03 - $dy1 * 0.005}] \
+                    [expr {$px2 * 0.005 + 0.03}] [expr {$py2 * 0.005 + 0.03 - $dy1 * 0.005}]]]
+    return $::devices($key)
+}
+
+# Places a device with its diffusion centred on x and its bottom edge on y, and returns
+# its gate strip as {x1 y1 x2 y2}.
+proc place {kind w l nf contact x y} {
+    set d [device $kind $w $l $nf $contact]
+    box values 0 0 0 0
+    getcell [dict get $d cell] child 0 0 parent \
+        [expr {round(($x - [dict get $d x]) / 0.005)}] [expr {round(($y - [dict get $d y]) / 0.005)}]
+    lassign [dict get $d strip] x1 y1 x2 y2
+    return [list [expr {$x + $x1 - [dict get $d x]}] [expr {$y + $y1}] \
+                 [expr {$x + $x2 - [dict get $d x]}] [expr {$y + $y2}]]
+}
+
+set y_load 33.4                           ;# NMOS diffusion bottom, 0.75 um over the ring metal
+set y_pmos 36.2                           ;# PMOS diffusion bottom, its well 0.49 um over the loads
+set y_bt_tap 41.5
+set y_vdda_tap 39.6
+set y_bt 36.8                             ;# BT bus
+set y_gate_via 40.9
+set load_column 2.145                     ;# S and D columns from the diffusion centre, L=4
+set pair_column 1.145                     ;# L=2
+set load_x {11.0 17.0 23.0 29.0}
+set pair_x {12.0 18.0 24.0 30.0}
+set tail_x 37.0
+
+load ws_sink_draft -silent
+
+# loads, MLA under MBA and MLB under MBB, the drain columns aligned
+foreach x $load_x role {dummy MLA MLB dummy} {
+    set strip($role) [place nfet 2 4 1 bottom $x $y_load]
+    set source [expr {$x - $load_column}]
+    set drain [expr {$x + $load_column}]
+    if {$role eq "dummy"} {
+        rect metal1 [expr {$x - 2.26}] $rt [expr {$x + 2.26}] [expr {$y_load + 0.3}]
+        continue
+    }
+    via1 $source [expr {$y_load + 1.0}]
+    via1 $source $rt
+    rect metal2 [expr {$source - 0.2}] $rt [expr {$source + 0.2}] [expr {$y_load + 1.0}]   ;# VSSA
+    rect metal1 [expr {$drain - 0.115}] [expr {$y_load + 1.9}] [expr {$drain + 0.115}] [expr {$y_pmos + 0.1}]
+}
+lassign $strip(MLA) x1 y1
+lassign $strip(MLB) - - x2 y2
+rect metal1 $x1 $y1 $x2 $y2                                                      ;# BD gates
+set x [lindex $load_x 2]
+rect metal1 [expr {$x + 1.8}] $y1 [expr {$x + $load_column + 0.115}] [expr {$y_load + 0.3}]   ;# MLB diode
+
+# pair in a well on BT, MBA on XOUT, MBB on XIN
+foreach x $pair_x role {dummy MBA MBB dummy} {
+    lassign [place pfet 4 2 1 top $x $y_pmos] - - - strip_top
+    if {$role eq "dummy"} {
+        rect metal1 [expr {$x - 1.26}] [expr {$y_pmos + 3.7}] [expr {$x + 1.26}] $y_bt_tap
+        via1 [expr {$x - $pair_column}] $y_bt
+        via1 [expr {$x + $pair_column}] $y_bt
+        continue
+    }
+    via1 [expr {$x - $pair_column}] $y_bt
+    rect metal1 [expr {$x - 0.2}] [expr {$strip_top - 0.2}] [expr {$x + 0.2}] [expr {$y_gate_via + 0.2}]
+    stack $x $y_gate_via
+}
+set left [expr {[lindex $pair_x 0] - 1.26}]
+set right [expr {[lindex $pair_x end] + 1.26}]
+ntap [expr {$left + 0.26}] [expr {$right - 0.26}] $y_bt_tap
+rect metal1 $left [expr {$y_bt_tap - 0.2}] $right [expr {$y_bt_tap + 0.2}]
+rect nwell [expr {$left - 0.34}] [expr {$y_pmos - 0.31}] [expr {$right + 0.34}] [expr {$y_bt_tap + 0.4}]
+
+# tail: MBT1 and MBT2 as two fingers, sources outside, in a well on VDDA
+lassign [place pfet 2 2 2 top $tail_x $y_pmos] - - - strip_top
+via1 $tail_x $y_bt
+foreach c {-2.29 2.29} {
+    set x [expr {$tail_x + $c}]
+    via1 $x [expr {$y_pmos + 1.5}]
+    via1 $x $y_vdda_tap
+    rect metal2 [expr {$x - 0.2}] [expr {$y_pmos + 1.5}] [expr {$x + 0.2}] $y_vdda_tap   ;# VDDA
+}
+rect metal1 [expr {$tail_x - 0.2}] [expr {$strip_top - 0.2}] [expr {$tail_x + 0.2}] [expr {$strip_top + 0.4}]   ;# VBP
+ntap [expr {$tail_x - 2.3}] [expr {$tail_x + 2.3}] $y_vdda_tap
+rect metal1 [expr {$tail_x - 2.56}] [expr {$y_vdda_tap - 0.2}] [expr {$tail_x + 2.56}] [expr {$y_vdda_tap + 0.2}]
+rect nwell [expr {$tail_x - 2.8}] [expr {$y_pmos - 0.31}] [expr {$tail_x + 2.8}] [expr {$y_vdda_tap + 0.4}]
+
+set x [expr {[lindex $pair_x 0] - $pair_column}]
+rect metal2 [expr {$x - 0.2}] [expr {$y_bt - 0.2}] [expr {$tail_x + 0.2}] [expr {$y_bt + 0.2}]   ;# BT
+
+# inputs and the cascode gate
+foreach x [lrange $pair_x 1 2] {
+    via2 $x [expr {$YC - 3.0}]
+    rect metal3 [expr {$x - 0.2}] [expr {$YC - 3.2}] [expr {$x + 0.2}] [expr {$y_gate_via + 0.2}]   ;# XOUT, XIN
+}
+via2 13.5 19.3
+rect metal3 13.3 19.1 13.7 [expr {$y_load + 2.4}]                               ;# FB
 
 # FLAT CELL AND PORTS
+set vcg_x [expr {[lindex $load_x 1] + $load_column}]
 flatten ws_sink
 load ws_sink
+set index 1
 foreach {name layer x1 y1 x2 y2} [list \
+    VDDA metal1 [expr {$tail_x + 1.8}] [expr {$y_vdda_tap - 0.2}] [expr {$tail_x + 2.56}] [expr {$y_vdda_tap + 0.2}] \
     VSSA metal1 -1.0 [expr {$rb - 0.25}] 1.0 [expr {$rb + 0.25}] \
-    IIN  metal2 [expr {$rl - 1.0}] 18.2 [expr {$rl - 0.6}] 18.6 \
-    RAMP metal3 -0.2 [expr {$rt + 0.6}] 0.2 [expr {$rt + 1.0}] \
+    VBP  metal1 [expr {$tail_x - 0.2}] [expr {$strip_top + 0.05}] [expr {$tail_x + 0.2}] [expr {$strip_top + 0.4}] \
     VBC  metal2 [expr {$rl - 1.0}] 20.0 [expr {$rl - 0.6}] 20.4 \
-    VCG  metal2 [expr {$rr + 0.6}] 19.1 [expr {$rr + 1.0}] 19.5] {
+    IIN  metal2 [expr {$rl - 1.0}] 18.2 [expr {$rl - 0.6}] 18.6 \
+    OUT  metal3 -0.2 [expr {$rt + 0.6}] 0.2 [expr {$rt + 1.0}] \
+    VCG  metal1 [expr {$vcg_x - 0.115}] [expr {$y_load + 2.0}] [expr {$vcg_x + 0.115}] [expr {$y_pmos - 0.1}] \
+    FB   metal3 13.3 [expr {$y_load + 2.0}] 13.7 [expr {$y_load + 2.4}]] {
     area $x1 $y1 $x2 $y2
     label $name c $layer
-    port make
+    port make $index
+    incr index
 }
 
 select top cell

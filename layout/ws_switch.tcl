@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] primitives.tcl]
+
 # HEIGHTS
 # PMOS drains end at 0 and NMOS drains start at y_nmos. The gate contact of a W=2 NMOS
 # reaches 2.39 um above its drain and stays 0.3 um clear of the last gate track.
@@ -6,18 +8,9 @@ set y_p_channel 0.55     ;# first P track
 set y_gate 2.8           ;# first gate track, below 0
 set p_tracks 3
 set gate_tracks 5
-set n_tracks 2
+set n_tracks 3
 set y_nmos [expr {-($y_gate + ($gate_tracks - 1) * $track + 0.3 + 2.39)}]
 set y_n_channel [expr {$y_nmos - 0.55}]
-
-proc area {x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 # DEVICES
 # row x w gate left right
@@ -30,10 +23,8 @@ set devices {
     n 11.5 2    TGT_ON    OTA_INN VTGT
     p 14   0.84 PHI_RST   RST_B   VDDA
     n 14   0.42 PHI_RST   RST_B   VSSA
-    p 25   2    CG_ON_B   VBC     VCG
-    p 26   2    CG_ON_B   VCG     VBC
-    n 25.5 2    CG_ON     VBC     VCG
-    n 26.5 1    CGOFF_ON  VCG     VSSA
+    n 15   1    SINK_ON   RAMP    SINK
+    n 16   1    DUMP_ON   SINK    VDDA
     p 39   0.42 CAL_ON_B  VCTRL   OTA_OUT
     p 40   0.42 PARK_ON_B OTA_OUT VPARK
     n 39.5 0.42 CAL_ON    VCTRL   OTA_OUT
@@ -46,16 +37,19 @@ set devices {
 # into the P channel, NMOS ones down into the N channel and all gates into the gate
 # channel between the rows. A net that uses more than one channel, or leaves the block,
 # rises on metal3 at the x given here.
+# S_SINK sits next to S_SMP, so that RAMP reaches it along its own N track, and S_DUMP
+# shares the short SINK track. VTGT and RST_B take the third N track, which keeps RAMP's
+# track free. S_DUMP's drain rises to the VDDA rail on metal3.
 # name P-track gate-track N-track metal3-x pin
 set nets {
     VTOP    1 - - 11.6  top
     RAMP    2 - 0 10.3  top
     OTA_INN - - 1 11.0  bottom
-    VTGT    - - 0 11.7  bottom
-    RST_B   0 1 0 13.5  -
+    VTGT    - - 2 11.7  bottom
+    RST_B   0 1 2 13.5  -
     PHI_RST - 0 - 14.3  bottom
-    VBC     1 - 0 25.3  top
-    VCG     2 - 1 25.95 top
+    SINK    - - 1 15.5  bottom
+    VDDA    - - 0 16.22 rail
     VCTRL   1 - 0 39.05 top
     OTA_OUT 0 - 1 39.75 top
     VPARK   1 - 0 40.5  top
@@ -63,33 +57,38 @@ set nets {
 
 # Break-before-make pair: input inverter, a NOR and two inverters on each side. Side A
 # turns on when PHI is high and side B is off, side B when PHI is low and side A is off.
-proc pair {x0 phi ib ma ona onab fba mb onb onbb fbb} {
+# Both outputs leave the pair on the side that step points to, right for 1 and left for
+# -1, and a pair with step -1 is drawn as a mirror image.
+proc pair {x0 step phi ib ma ona onab fba mb onb onbb fbb} {
     foreach {s gate left right} [list \
             0 $phi VDDA $ib   1 $ib VDDA $ma    2 $fbb $ma $ona    3 $ona VDDA $onab \
             4 $onab VDDA $fba 5 $phi VDDA $mb   6 $fba $mb $onb    7 $onb VDDA $onbb \
             8 $onbb VDDA $fbb] {
-        lappend ::devices p [expr {$x0 + $s}] 0.84 $gate $left $right
+        if {$step < 0} {lassign [list $right $left] left right}
+        lappend ::devices p [expr {$x0 + $step * $s}] 0.84 $gate $left $right
     }
     foreach {s gate left right} [list \
             0 $phi VSSA $ib   1 $ib VSSA $ona   2 $fbb $ona VSSA   3 $ona VSSA $onab \
             4 $onab VSSA $fba 5 $phi VSSA $onb  6 $fba $onb VSSA   7 $onb VSSA $onbb \
             8 $onbb VSSA $fbb] {
-        lappend ::devices n [expr {$x0 + $s}] 0.42 $gate $left $right
+        if {$step < 0} {lassign [list $right $left] left right}
+        lappend ::devices n [expr {$x0 + $step * $s}] 0.42 $gate $left $right
     }
     foreach {net p g n x pin} [list \
             $phi - 0 - 1.25 bottom   $ib 0 1 0 0.5 -     $ma 0 - - - -      $ona 1 3 0 2.0 - \
             $onab 0 4 0 3.5 -        $fba 0 1 0 4.6 -    $mb 0 - - - -      $onb 1 0 0 6.2 - \
             $onbb 0 1 0 7.5 -        $fbb 0 2 0 8.4 -] {
-        if {$x ne "-"} {set x [expr {$x0 + $x}]}
+        if {$x ne "-"} {set x [expr {$x0 + $step * $x}]}
         lappend ::nets $net $p $g $n $x $pin
     }
 }
 
-pair 1  PHI_SMP  SMP_B  SMPG_M   SMP_ON  SMP_ON_B  SMP_FB  TGTG_M   TGT_ON   TGT_ON_B   TGT_FB
-pair 16 PHI_RAMP RAMP_B CGG_M    CG_ON   CG_ON_B   CG_FB   CGOFFG_M CGOFF_ON CGOFF_ON_B CGOFF_FB
-pair 29 PHI_CAL  CAL_B  CALG_M   CAL_ON  CAL_ON_B  CAL_FB  PARKG_M  PARK_ON  PARK_ON_B  PARK_FB
+# The sink steering pair faces left, towards S_SINK and S_DUMP.
+pair 1  1  PHI_SMP  SMP_B  SMPG_M  SMP_ON  SMP_ON_B  SMP_FB  TGTG_M  TGT_ON  TGT_ON_B  TGT_FB
+pair 26 -1 PHI_RAMP RAMP_B SINKG_M SINK_ON SINK_ON_B SINK_FB DUMPG_M DUMP_ON DUMP_ON_B DUMP_FB
+pair 29 1  PHI_CAL  CAL_B  CALG_M  CAL_ON  CAL_ON_B  CAL_FB  PARKG_M PARK_ON PARK_ON_B PARK_FB
 
-set taps {0 15 28 42}
+set taps {0 17 28 42}
 set x_left -0.8
 set x_right 42.8
 
@@ -144,11 +143,11 @@ set y_bottom [expr {$y_vssa - 1.5}]
 # TERMINALS
 # Each terminal gets a metal1 stub from the device to its track (or rail) and a via1.
 proc stub {net channel x y_from} {
-    if {$net eq "VDDA"} {
+    if {$net eq "VDDA" && $channel eq "p"} {
         rect metal1 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$::y_vdda + 0.5}]
         return
     }
-    if {$net eq "VSSA"} {
+    if {$net eq "VSSA" && $channel eq "n"} {
         rect metal1 [expr {$x - 0.13}] [expr {$::y_vssa - 0.5}] [expr {$x + 0.13}] $y_from
         return
     }
@@ -204,6 +203,11 @@ foreach {net p g n x pin} $nets {
     set y_high [expr {$y_high + 0.17}]
     if {$pin eq "top"} {set y_high $y_top}
     if {$pin eq "bottom"} {set y_low $y_bottom}
+    if {$pin eq "rail"} {
+        set y_high [expr {$y_vdda + 0.5}]
+        stack $x $y_high
+        set y_high [expr {$y_high + 0.17}]
+    }
     rect metal3 [expr {$x - 0.17}] $y_low [expr {$x + 0.17}] $y_high
 }
 
@@ -235,7 +239,7 @@ flatten ws_switch
 load ws_switch
 box values 0 0 0 0
 set index 1
-foreach name {VDDA VSSA PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN VBC VCG
+foreach name {VDDA VSSA PHI_RST PHI_RAMP PHI_SMP PHI_CAL VTOP RAMP VTGT OTA_INN SINK
               OTA_OUT VCTRL VPARK} {
     switch $name {
         VDDA {area $x_left $y_vdda [expr {$x_left + 1.0}] [expr {$y_vdda + 1.0}]; set layer metal1}

@@ -6,6 +6,7 @@ import numpy as np
 
 TCLK = 5.5556e-9
 RAMP_CLOCKS = 4096
+FALL_CLOCKS = RAMP_CLOCKS + 4   # RAMP falls from S_RST opening, four clocks before counting
 CHARGE_LINE = re.compile(r"^VCTRL (\S+) V: switch charge (\S+) fC")
 
 
@@ -118,7 +119,7 @@ def write_table(path, xs, values, ys=None):
 # The ramp equation of the model, for choosing the block run's preset and checking the tables
 # against it: dV/dt = -I_R(VCTRL, V) / C_TOT(V).
 
-def ramp_levels(current, capacitance, vctrl, top, clocks=RAMP_CLOCKS, steps_per_clock=4):
+def ramp_levels(current, capacitance, vctrl, top, clocks=FALL_CLOCKS, steps_per_clock=4):
     """RAMP at every clock of an open-loop ramp from `top`.
 
     current is (vctrl grid, ramp grid, amps[ramp, vctrl]) and capacitance (levels, farads).

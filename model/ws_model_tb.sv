@@ -128,7 +128,7 @@ module ws_model_tb;
     if (code_valid) $fwrite(codes_file, "%0d %h %h\n", frame, code0, code1);
 
   // RAMP OF THE LAST FRAME
-  // RAMP at every clock edge of the last ramp, for the code widths.
+  // RAMP at every clock edge at which the counters of the last ramp count, for the code widths.
   initial begin
     #0;
     if (ramp_path != "") begin
@@ -138,13 +138,13 @@ module ws_model_tb;
   end
 
   always @(posedge clk)
-    if (ramp_file != 0 && frame == frames - 1 && phi_ramp)
+    if (ramp_file != 0 && frame == frames - 1 && control.counting && !control.ramp_end)
       $fwrite(ramp_file, "%.4f %.9f\n", $realtime, ramp);
 
   // TARGET STEP
-  always @(posedge phi_ramp)
+  always @(negedge phi_rst)
     if (frame == step_frame) begin
-      #(2048 * 2.0 * HALF_PERIOD);
+      #((4 + 2048) * 2.0 * HALF_PERIOD);
       vtgt = vtgt + target_step;
     end
 

@@ -22,7 +22,7 @@ module ws_rampgen_model #(
   ws_table cap_vctrl ();             // C_CAL node (F) against VCTRL
   ws_table ota_current ();           // OTA output (A) against OUT and INN - INP
   ws_table switch_charge ();         // charge onto C_CAL (C) a phase, against VCTRL
-  ws_table ramp_start ();            // RAMP drop beyond I_R / C_TOT (V) against ramp time (s)
+  ws_table ramp_start ();            // RAMP drop beyond I_R / C_TOT (V) against time from S_RST opening (s)
 
   real top_step;                     // RAMP at the end of reset less VTOP
   real end_step;                     // held RAMP less the ramp end and the input share
@@ -104,8 +104,9 @@ module ws_rampgen_model #(
 
   // INTEGRATION
   // The step is offset by half a step from the clock so that no phase edge falls on it, and a
-  // phase that lasts N clocks gets exactly N steps. While the sink turns on, RAMP also follows
-  // the start table of the block run.
+  // phase that lasts N clocks gets exactly N steps. The sink is on RAMP through reset, so the
+  // ramp falls from the moment S_RST opens, and RAMP also follows the start table of the
+  // block run from then on.
   real dt;
   real ramp_time;
   initial begin
@@ -119,7 +120,7 @@ module ws_rampgen_model #(
              + ramp_start.at(ramp_time + dt) - ramp_start.at(ramp_time);
         ramp_time = ramp_time + dt;
       end
-      if (!phi_ramp) ramp_time = 0.0;
+      if (!phi_ramp || phi_rst) ramp_time = 0.0;
       if (phi_cal) vctrl = vctrl + i_ota(ramp, vctrl) / cap_vctrl.at(vctrl) * dt;
       #(STEP);
     end

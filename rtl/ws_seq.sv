@@ -106,8 +106,10 @@ module ws_seq #(
   end
 
   // PHASE OUTPUTS
-  // The OTA input stays on RAMP through the gap after calibration, so that it is still
-  // at rest while S_CAL opens.
+  // phi_ramp joins the sink to RAMP from the start of reset, so that the sink current runs
+  // through S_RST and the ramp starts at full slope when S_RST opens; counting starts after
+  // the gap, clear of that edge. The OTA input stays on RAMP through the gap after
+  // calibration, so that it is still at rest while S_CAL opens.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phi_rst  <= 1'b0;
@@ -116,7 +118,7 @@ module ws_seq #(
       phi_cal  <= 1'b0;
     end else begin
       phi_rst  <= phase == RESET;
-      phi_ramp <= phase == RAMP;
+      phi_ramp <= phase == RESET || phase == GAP_RESET || phase == RAMP;
       phi_smp  <= phase == HOLD || phase == CAL || phase == GAP_CAL;
       phi_cal  <= phase == CAL;
     end

@@ -96,7 +96,7 @@ module ws_ctrl_logic_tb;
   real     record_level [RECORD_LENGTH];
   int      samples = 0;
   bit      recording = 1'b0;
-  realtime first_edge;                                 // first counting clock, phi_ramp rising
+  realtime first_edge;                                 // first counting clock
   realtime clock_period = 0.0;
 
   always @(posedge phi_rst) begin
@@ -118,7 +118,8 @@ module ws_ctrl_logic_tb;
       end
     end
 
-  always @(posedge phi_ramp) first_edge = $realtime;
+  // Counting starts four clocks after S_RST opens; the sink is already on RAMP.
+  always @(negedge phi_rst) first_edge = $realtime + 4 * clock_period;
 
   initial begin
     realtime previous;

@@ -63,7 +63,7 @@ module ws_ctrl_reset;
   // The even column flips early in the ramp and the odd one late, so both counters run.
   int ramp_clock = 0;
   always @(posedge clk) begin
-    ramp_clock = phi_ramp ? ramp_clock + 1 : 0;
+    ramp_clock = phi_ramp && !phi_rst ? ramp_clock + 1 : 0;
     #1.0;
     cmp[0] = !(ramp_clock > 1000);
     cmp[1] = !(ramp_clock > 3000);

@@ -42,12 +42,14 @@ module ws_ctrl_tb;
   end
 
   // PHASE WATCHERS
+  // The sink runs from the start of reset; counting starts GAP clocks after S_RST opens.
+  localparam int GAP = 4;
   int ramp_clock = -1;
   int cal_clocks = 0;
   int cal_lengths[$];
   always @(posedge clk) begin
-    if (phi_ramp) ramp_clock++;
-    else ramp_clock = -1;
+    if (phi_ramp && !phi_rst) ramp_clock++;
+    else ramp_clock = -1 - GAP;
     if (phi_cal) cal_clocks++;
     else if (cal_clocks != 0) begin
       cal_lengths.push_back(cal_clocks);
@@ -57,7 +59,9 @@ module ws_ctrl_tb;
 
   // No two conflicting switches at once
   always @(negedge clk) begin
-    if (rst_n && (phi_rst + phi_ramp + phi_cal > 1)) fail("phases overlap");
+    if (rst_n && phi_rst && phi_cal) fail("S_RST and S_CAL closed together");
+    if (rst_n && phi_ramp && phi_smp) fail("sink on RAMP while it is held");
+    if (rst_n && phi_rst && !phi_ramp) fail("reset without the sink on RAMP");
     if (rst_n && phi_rst && phi_smp) fail("S_SMP closed during reset");
     if (rst_n && phi_cal && !phi_smp) fail("calibration without S_SMP");
   end
@@ -69,7 +73,7 @@ module ws_ctrl_tb;
     #0.5;
     cmp[0] = !(ramp_clock >= flip_even);
     cmp[1] = !(ramp_clock >= flip_odd);
-    if (!phi_ramp) cmp = 2'b11;
+    if (!phi_ramp || phi_rst) cmp = 2'b11;
   end
 
   task automatic next_codes(output int even, output int odd);

@@ -129,7 +129,7 @@ def flat_current(amps):
 
 def test_open_loop_ramp_falls_as_current_over_capacitance():
     levels = tables.ramp_levels(flat_current(4.4e-6), ([0.3, 1.5], [100e-12, 100e-12]), 0.6, 1.4)
-    drop = 4.4e-6 / 100e-12 * tables.RAMP_CLOCKS * tables.TCLK
+    drop = 4.4e-6 / 100e-12 * tables.FALL_CLOCKS * tables.TCLK
     assert levels[-1] == pytest.approx(1.4 - drop, abs=1e-9)
 
 
@@ -138,7 +138,7 @@ def test_preset_finds_the_vctrl_of_a_known_end():
     ramp = np.linspace(0.3, 1.5, 5)
     wanted = 4.4e-6
     amps = np.tile(wanted * np.exp(-4 * (vctrl - 0.6)), (5, 1))
-    drop = wanted / 100e-12 * tables.RAMP_CLOCKS * tables.TCLK
+    drop = wanted / 100e-12 * tables.FALL_CLOCKS * tables.TCLK
     preset = tables.preset_for_end((vctrl, ramp, amps), ([0.3, 1.5], [100e-12, 100e-12]), 1.4,
                                    1.4 - drop, 0.0, 1.7)
     assert preset == pytest.approx(0.6, abs=2e-3)

@@ -14,8 +14,7 @@ C {ipin.sym} -600 -360 0 0 {name=p7 lab=VTOP}
 C {iopin.sym} -600 -320 0 0 {name=p8 lab=RAMP}
 C {ipin.sym} -600 -280 0 0 {name=p9 lab=VTGT}
 C {opin.sym} -600 -240 0 0 {name=p10 lab=OTA_INN}
-C {ipin.sym} -600 -200 0 0 {name=p11 lab=VBC}
-C {opin.sym} -600 -160 0 0 {name=p12 lab=VCG}
+C {iopin.sym} -600 -200 0 0 {name=p11 lab=SINK}
 C {iopin.sym} -600 -120 0 0 {name=p13 lab=OTA_OUT}
 C {iopin.sym} -600 -80 0 0 {name=p14 lab=VCTRL}
 C {ipin.sym} -600 -40 0 0 {name=p15 lab=VPARK}
@@ -37,7 +36,7 @@ C {lab_pin.sym} 380 -600 0 0 {name=l25 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 420 -570 0 1 {name=l26 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 420 -600 0 1 {name=l27 sig_type=std_logic lab=VDDA}
 T {W=8: about 1 kOhm at ss_cold 1.62 V passing 1.4 V, channel charge under 10 fC on 41 pF} 490 -625 0 0 0.2 0.2 {}
-T {CASCODE GATE} 0 -250 0 0 0.4 0.4 {}
+T {SINK STEERING} 0 -250 0 0 0.4 0.4 {}
 T {minimum-size gates: every load is a few fF and only the order of the edges matters} 0 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MRAMPCP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l28 sig_type=std_logic lab=VDDA}
@@ -49,104 +48,98 @@ C {lab_pin.sym} 20 -60 0 1 {name=l32 sig_type=std_logic lab=RAMP_B}
 C {lab_pin.sym} -20 -30 0 0 {name=l33 sig_type=std_logic lab=PHI_RAMP}
 C {lab_pin.sym} 20 0 0 1 {name=l34 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 -30 0 1 {name=l35 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MCGGPA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MSINKGPA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l36 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 280 -150 0 0 {name=l37 sig_type=std_logic lab=RAMP_B}
-C {lab_pin.sym} 320 -120 0 1 {name=l38 sig_type=std_logic lab=CGG_M}
+C {lab_pin.sym} 320 -120 0 1 {name=l38 sig_type=std_logic lab=SINKG_M}
 C {lab_pin.sym} 320 -150 0 1 {name=l39 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -30 0 0 {name=MCGGPB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -60 0 1 {name=l40 sig_type=std_logic lab=CGG_M}
-C {lab_pin.sym} 280 -30 0 0 {name=l41 sig_type=std_logic lab=CGOFF_FB}
-C {lab_pin.sym} 320 0 0 1 {name=l42 sig_type=std_logic lab=CG_ON}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -30 0 0 {name=MSINKGPB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -60 0 1 {name=l40 sig_type=std_logic lab=SINKG_M}
+C {lab_pin.sym} 280 -30 0 0 {name=l41 sig_type=std_logic lab=DUMP_FB}
+C {lab_pin.sym} 320 0 0 1 {name=l42 sig_type=std_logic lab=SINK_ON}
 C {lab_pin.sym} 320 -30 0 1 {name=l43 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 300 90 0 0 {name=MCGGNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 60 0 1 {name=l44 sig_type=std_logic lab=CG_ON}
+C {sky130_fd_pr/nfet_01v8.sym} 300 90 0 0 {name=MSINKGNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 60 0 1 {name=l44 sig_type=std_logic lab=SINK_ON}
 C {lab_pin.sym} 280 90 0 0 {name=l45 sig_type=std_logic lab=RAMP_B}
 C {lab_pin.sym} 320 120 0 1 {name=l46 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 320 90 0 1 {name=l47 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 90 0 0 {name=MCGGNB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 60 0 1 {name=l48 sig_type=std_logic lab=CG_ON}
-C {lab_pin.sym} 580 90 0 0 {name=l49 sig_type=std_logic lab=CGOFF_FB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 90 0 0 {name=MSINKGNB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 60 0 1 {name=l48 sig_type=std_logic lab=SINK_ON}
+C {lab_pin.sym} 580 90 0 0 {name=l49 sig_type=std_logic lab=DUMP_FB}
 C {lab_pin.sym} 620 120 0 1 {name=l50 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 620 90 0 1 {name=l51 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MCGIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MSINKIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l52 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 580 -150 0 0 {name=l53 sig_type=std_logic lab=CG_ON}
-C {lab_pin.sym} 620 -120 0 1 {name=l54 sig_type=std_logic lab=CG_ON_B}
+C {lab_pin.sym} 580 -150 0 0 {name=l53 sig_type=std_logic lab=SINK_ON}
+C {lab_pin.sym} 620 -120 0 1 {name=l54 sig_type=std_logic lab=SINK_ON_B}
 C {lab_pin.sym} 620 -150 0 1 {name=l55 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -30 0 0 {name=MCGIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -60 0 1 {name=l56 sig_type=std_logic lab=CG_ON_B}
-C {lab_pin.sym} 580 -30 0 0 {name=l57 sig_type=std_logic lab=CG_ON}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -30 0 0 {name=MSINKIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -60 0 1 {name=l56 sig_type=std_logic lab=SINK_ON_B}
+C {lab_pin.sym} 580 -30 0 0 {name=l57 sig_type=std_logic lab=SINK_ON}
 C {lab_pin.sym} 620 0 0 1 {name=l58 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 620 -30 0 1 {name=l59 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MCGFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MSINKFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=l60 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 880 -150 0 0 {name=l61 sig_type=std_logic lab=CG_ON_B}
-C {lab_pin.sym} 920 -120 0 1 {name=l62 sig_type=std_logic lab=CG_FB}
+C {lab_pin.sym} 880 -150 0 0 {name=l61 sig_type=std_logic lab=SINK_ON_B}
+C {lab_pin.sym} 920 -120 0 1 {name=l62 sig_type=std_logic lab=SINK_FB}
 C {lab_pin.sym} 920 -150 0 1 {name=l63 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -30 0 0 {name=MCGFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -60 0 1 {name=l64 sig_type=std_logic lab=CG_FB}
-C {lab_pin.sym} 880 -30 0 0 {name=l65 sig_type=std_logic lab=CG_ON_B}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -30 0 0 {name=MSINKFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -60 0 1 {name=l64 sig_type=std_logic lab=SINK_FB}
+C {lab_pin.sym} 880 -30 0 0 {name=l65 sig_type=std_logic lab=SINK_ON_B}
 C {lab_pin.sym} 920 0 0 1 {name=l66 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 920 -30 0 1 {name=l67 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MCGOFFGPA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MDUMPGPA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l68 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 280 250 0 0 {name=l69 sig_type=std_logic lab=PHI_RAMP}
-C {lab_pin.sym} 320 280 0 1 {name=l70 sig_type=std_logic lab=CGOFFG_M}
+C {lab_pin.sym} 320 280 0 1 {name=l70 sig_type=std_logic lab=DUMPG_M}
 C {lab_pin.sym} 320 250 0 1 {name=l71 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 300 370 0 0 {name=MCGOFFGPB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 340 0 1 {name=l72 sig_type=std_logic lab=CGOFFG_M}
-C {lab_pin.sym} 280 370 0 0 {name=l73 sig_type=std_logic lab=CG_FB}
-C {lab_pin.sym} 320 400 0 1 {name=l74 sig_type=std_logic lab=CGOFF_ON}
+C {sky130_fd_pr/pfet_01v8.sym} 300 370 0 0 {name=MDUMPGPB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 340 0 1 {name=l72 sig_type=std_logic lab=DUMPG_M}
+C {lab_pin.sym} 280 370 0 0 {name=l73 sig_type=std_logic lab=SINK_FB}
+C {lab_pin.sym} 320 400 0 1 {name=l74 sig_type=std_logic lab=DUMP_ON}
 C {lab_pin.sym} 320 370 0 1 {name=l75 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 300 490 0 0 {name=MCGOFFGNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 460 0 1 {name=l76 sig_type=std_logic lab=CGOFF_ON}
+C {sky130_fd_pr/nfet_01v8.sym} 300 490 0 0 {name=MDUMPGNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 460 0 1 {name=l76 sig_type=std_logic lab=DUMP_ON}
 C {lab_pin.sym} 280 490 0 0 {name=l77 sig_type=std_logic lab=PHI_RAMP}
 C {lab_pin.sym} 320 520 0 1 {name=l78 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 320 490 0 1 {name=l79 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 490 0 0 {name=MCGOFFGNB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 460 0 1 {name=l80 sig_type=std_logic lab=CGOFF_ON}
-C {lab_pin.sym} 580 490 0 0 {name=l81 sig_type=std_logic lab=CG_FB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 490 0 0 {name=MDUMPGNB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 460 0 1 {name=l80 sig_type=std_logic lab=DUMP_ON}
+C {lab_pin.sym} 580 490 0 0 {name=l81 sig_type=std_logic lab=SINK_FB}
 C {lab_pin.sym} 620 520 0 1 {name=l82 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 620 490 0 1 {name=l83 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MCGOFFIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MDUMPIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 580 250 0 0 {name=l85 sig_type=std_logic lab=CGOFF_ON}
-C {lab_pin.sym} 620 280 0 1 {name=l86 sig_type=std_logic lab=CGOFF_ON_B}
+C {lab_pin.sym} 580 250 0 0 {name=l85 sig_type=std_logic lab=DUMP_ON}
+C {lab_pin.sym} 620 280 0 1 {name=l86 sig_type=std_logic lab=DUMP_ON_B}
 C {lab_pin.sym} 620 250 0 1 {name=l87 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 370 0 0 {name=MCGOFFIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 340 0 1 {name=l88 sig_type=std_logic lab=CGOFF_ON_B}
-C {lab_pin.sym} 580 370 0 0 {name=l89 sig_type=std_logic lab=CGOFF_ON}
+C {sky130_fd_pr/nfet_01v8.sym} 600 370 0 0 {name=MDUMPIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 340 0 1 {name=l88 sig_type=std_logic lab=DUMP_ON_B}
+C {lab_pin.sym} 580 370 0 0 {name=l89 sig_type=std_logic lab=DUMP_ON}
 C {lab_pin.sym} 620 400 0 1 {name=l90 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 620 370 0 1 {name=l91 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MCGOFFFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MDUMPFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 220 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 880 250 0 0 {name=l93 sig_type=std_logic lab=CGOFF_ON_B}
-C {lab_pin.sym} 920 280 0 1 {name=l94 sig_type=std_logic lab=CGOFF_FB}
+C {lab_pin.sym} 880 250 0 0 {name=l93 sig_type=std_logic lab=DUMP_ON_B}
+C {lab_pin.sym} 920 280 0 1 {name=l94 sig_type=std_logic lab=DUMP_FB}
 C {lab_pin.sym} 920 250 0 1 {name=l95 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 370 0 0 {name=MCGOFFFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 340 0 1 {name=l96 sig_type=std_logic lab=CGOFF_FB}
-C {lab_pin.sym} 880 370 0 0 {name=l97 sig_type=std_logic lab=CGOFF_ON_B}
+C {sky130_fd_pr/nfet_01v8.sym} 900 370 0 0 {name=MDUMPFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 340 0 1 {name=l96 sig_type=std_logic lab=DUMP_FB}
+C {lab_pin.sym} 880 370 0 0 {name=l97 sig_type=std_logic lab=DUMP_ON_B}
 C {lab_pin.sym} 920 400 0 1 {name=l98 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 920 370 0 1 {name=l99 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=MCGN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -180 0 1 {name=l100 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1380 -150 0 0 {name=l101 sig_type=std_logic lab=CG_ON}
-C {lab_pin.sym} 1420 -120 0 1 {name=l102 sig_type=std_logic lab=VCG}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=MSINK L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -180 0 1 {name=l100 sig_type=std_logic lab=RAMP}
+C {lab_pin.sym} 1380 -150 0 0 {name=l101 sig_type=std_logic lab=SINK_ON}
+C {lab_pin.sym} 1420 -120 0 1 {name=l102 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 1420 -150 0 1 {name=l103 sig_type=std_logic lab=VSSA}
-T {transmission gate: at VBC 0.8 V and 1.62 V both halves are near threshold} 1490 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -30 0 0 {name=MCGP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -60 0 1 {name=l104 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1380 -30 0 0 {name=l105 sig_type=std_logic lab=CG_ON_B}
-C {lab_pin.sym} 1420 0 0 1 {name=l106 sig_type=std_logic lab=VCG}
-C {lab_pin.sym} 1420 -30 0 1 {name=l107 sig_type=std_logic lab=VDDA}
-T {W=4 keeps the gate under 20 kOhm at ss_cold, its channel charge is small beside the cascode gate} 1490 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 250 0 0 {name=MCGOFF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 220 0 1 {name=l108 sig_type=std_logic lab=VCG}
-C {lab_pin.sym} 1380 250 0 0 {name=l109 sig_type=std_logic lab=CGOFF_ON}
-C {lab_pin.sym} 1420 280 0 1 {name=l110 sig_type=std_logic lab=VSSA}
+T {S_SINK, NMOS alone: while RAMP is above VDDA - VT it works as a second cascode on the sink} 1490 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 250 0 0 {name=MDUMP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 220 0 1 {name=l108 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1380 250 0 0 {name=l109 sig_type=std_logic lab=DUMP_ON}
+C {lab_pin.sym} 1420 280 0 1 {name=l110 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 1420 250 0 1 {name=l111 sig_type=std_logic lab=VSSA}
-T {pulls the sink cascode off between ramps} 1490 225 0 0 0.2 0.2 {}
+T {S_DUMP: between ramps the sink runs on into VDDA, so that its booster never leaves its operating point} 1490 225 0 0 0.2 0.2 {}
 T {SAMPLE SELECT} 0 550 0 0 0.4 0.4 {}
 T {minimum-size gates: every load is a few fF and only the order of the edges matters} 0 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MSMPCP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

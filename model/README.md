@@ -10,8 +10,8 @@ the corner's models and netlists (the drawn core from its extraction), and then 
 
 | state | while | equation |
 |---|---|---|
-| RAMP | PHI_RST | RAMP = VTOP, then RAMP = VTOP + top step when S_RST opens |
-| RAMP | PHI_RAMP | dRAMP/dt = -I_R(VCTRL, RAMP) / C_TOT(RAMP), plus the start table of the sink's turn-on |
+| RAMP | PHI_RST | RAMP = VTOP, then RAMP = VTOP + top step when S_RST opens (the sink current through S_RST) |
+| RAMP | PHI_RAMP, from S_RST opening | dRAMP/dt = -I_R(VCTRL, RAMP) / C_TOT(RAMP), plus the start table |
 | RAMP | PHI_SMP rises | RAMP = (C_TOT RAMP + C_INN VTGT) / (C_TOT + C_INN) + end step |
 | VCTRL | PHI_CAL | dVCTRL/dt = I_OTA(RAMP - VTGT, VCTRL) / C_VCTRL(VCTRL) |
 | VCTRL | PHI_CAL falls | VCTRL += Q_SW(VCTRL) / C_VCTRL(VCTRL) |
@@ -31,11 +31,12 @@ clock edges, and a comparator's crossing is interpolated inside the step.
 | model_ota.txt | benches/model_ota.sp | OTA output current against OUT and INN - INP |
 | model_charge.txt | benches/charge.sp | charge that S_CAL leaves on C_CAL a phase, at VCTRL 0.3, 0.6 and 0.9 V |
 | model_comp.txt | benches/model_comp.sp | comparator delay against input level and ramp slope |
-| model_start.txt | benches/model_ramp.sp | RAMP drop beyond I_R / C_TOT over the first 512 ramp clocks |
+| model_start.txt | benches/model_ramp.sp | RAMP drop beyond I_R / C_TOT over the first 512 clocks after S_RST opens |
 | model_scalars.txt | benches/model_ota.sp, benches/model_ramp.sp | top step, end step, C_INN, VDDA, table load |
 
-The open-loop frame of benches/model_ramp.sp runs at the VCTRL that the tables give for a
-ramp end of 0.4 V. Its ramp, against the model's equations, is what the bench prints as
+PHI_RAMP joins the sink to RAMP from the start of reset, so the ramp falls from the moment S_RST
+opens, four clocks before the counters start, for 4100 clocks in all. The open-loop frame of
+benches/model_ramp.sp runs at the VCTRL that the tables give for a ramp end of 0.4 V. Its ramp, against the model's equations, is what the bench prints as
 `model_table_check_mv`.
 
 ## Runs

@@ -17,3 +17,16 @@ the fast part widens codes up to 50 (+0.28 LSB). From code 300 on the model's DN
 0.006 LSB. These codes belong to inputs within 25 mV of VTOP, above the 1.30 V dark level, and
 the INL rows fit from 1.35 V down. A larger VBC decoupling capacitor or a VCG that is
 precharged to its on level before PHI_RAMP would shorten the transient; neither is built.
+
+## Fix: the sink runs through reset
+
+With the regulated output cascode the sink no longer starts and stops at its cascode gate.
+PHI_RAMP now joins the sink to RAMP from the start of reset, so its current runs through
+S_RST and RAMP settles 3 to 5 mV below VTOP (I_R times S_RST's 1 kOhm, a span shift of
+0.4%). When S_RST opens the ramp falls at once at its full slope, and counting starts four
+clocks later, clear of S_RST's edge.
+
+On the schematic at tt the first 512 codes of a locked transistor ramp, read at every
+counting clock, have a DNL of at most 0.0033 LSB (`inl` bench, row `start_dnl`), and the
+model's DNL over all codes falls from 0.50 to 0.025 LSB (`model` bench). The model's start
+table now runs from S_RST opening and holds 0.08 mV of excess drop at tt.

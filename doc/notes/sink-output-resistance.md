@@ -24,3 +24,39 @@ to 0.30 V at ss_hot, load 1.3 (sink_headroom). The least output resistance from 
 (schematic, full run). The ramp's INL, which carries the effect, reads 0.06 to 0.16 mV
 against 0.98 mV. Larger main devices would lower the knee but raise the sink's noise, which
 the noise row cannot spare; the row stays pending.
+
+## Second attempt: a regulated output cascode
+
+The output cascode's gate is now driven by a booster that holds the output unit's
+main-device drain (XOUT) on the input units' drain (XIN). The booster is a PMOS pair
+(pfet_01v8 W=4 L=2, its well on its own tail) under a 2 uA tail of two VBP units, with an
+NMOS mirror load (W=2 L=4). A PMOS gate can sit at the 0.22 to 0.34 V of XIN without raising
+the knee, which an NMOS-input booster would push to about 0.65 V. Its reference is the input
+side's own drain, so the output unit's V_DS follows the input units' and the mirror keeps
+its ratio at every corner without a replica in ws_bias.
+
+The sink can no longer be stopped at its cascode gate, because the booster would have to
+slew VCG back from VSSA at every start. It runs without a break instead, and ws_switch steers
+its output onto RAMP (S_SINK, from the start of reset to the end of the ramp) or into VDDA
+(S_DUMP, through hold and calibration).
+
+Design runs of the schematic, ws_sink with an ideal input current and OUT held at 0.9 V
+through 100 Ohm, least values over OUT from 1.35 to 0.45 V:
+
+| corner | R_OUT at I_R 1 / 5.2 uA (GOhm) | knee at I_R 1 / 5.2 uA (V) | phase margin at 1 / 5.2 uA (deg) |
+|---|---|---|---|
+| tt | 69 / 7.0 | 0.175 / 0.223 | 80 / 69 |
+| ss_cold | 53 / 5.8 | 0.166 / 0.208 | 78 / 68 |
+| ss_hot | 124 / 5.2 | 0.195 / 0.258 | 87 / 74 |
+| ff_cold | 53 / 5.8 | 0.166 / 0.207 | 78 / 68 |
+| ff_hot | 122 / 5.3 | 0.195 / 0.257 | 87 / 73 |
+
+The booster's loop gain is 41 to 43 dB with a unity gain at 1.8 to 2.8 MHz. Its noise
+reaches the sink current only through the main devices' output conductance, so the noise
+row does not move. In the sink bench, which adds S_SINK and the locked current of each load,
+the row reads 15.5 to 23.7 GOhm at tt on the schematic; the figures of the extracted IP are
+in the closing records of the full run.
+
+From VCG at VSSA, as after power-on, the sink current settles within 1% in 160 to 330
+clocks. The booster slews VCG in under 1 us; the rest is the main devices' own channel
+charge, which the booster does not speed up.
