@@ -36,7 +36,7 @@ vcal_source vcal_supply 0 0.6
 rcal vcal_supply VCAL 1k
 vramp ramp_drive 0 0.4
 rramp ramp_drive RAMP 10
-cvcg VCG 0 300f
+csink SINK 0 300f
 
 .control
 set num_threads=1

@@ -5,7 +5,9 @@ source [file join [file dirname [info script]] primitives.tcl]
 # reaches 2.39 um above its drain and stays 0.3 um clear of the last gate track.
 set track 0.42           ;# metal2 track pitch, um
 set y_p_channel 0.55     ;# first P track
-set y_gate 2.8           ;# first gate track, below 0
+set w_reset 3.6          ;# S_RST fingers, the widest devices of the P row
+set l_reset 0.2          ;# S_RST length
+set y_gate [expr {$w_reset + 0.8}]  ;# first gate track, below 0
 set p_tracks 3
 set gate_tracks 5
 set n_tracks 3
@@ -14,11 +16,10 @@ set y_n_channel [expr {$y_nmos - 0.55}]
 
 # DEVICES
 # row x w gate left right
-set devices {
-    p 10   2    RST_B     VTOP    RAMP
-    p 11   2    RST_B     RAMP    VTOP
-    p 12   2    RST_B     VTOP    RAMP
-    p 13   2    RST_B     RAMP    VTOP
+set devices [subst {
+    p 10.035 $w_reset RST_B VTOP    RAMP
+    p 11.09  $w_reset RST_B RAMP    VTOP
+    p 12.95  $w_reset RST_B VTOP    RAMP
     n 10.5 2    SMP_ON    RAMP    OTA_INN
     n 11.5 2    TGT_ON    OTA_INN VTGT
     p 14   0.84 PHI_RST   RST_B   VDDA
@@ -29,6 +30,12 @@ set devices {
     p 40   0.42 PARK_ON_B OTA_OUT VPARK
     n 39.5 0.42 CAL_ON    VCTRL   OTA_OUT
     n 40.5 0.42 PARK_ON   OTA_OUT VPARK
+}]
+
+# S_RST is the only device longer than the minimum: at L=0.15 the open switch leaks some
+# 0.3 nA into RAMP at ff, 1.62 V, 85 C, where its gate is only 0.22 V above VTOP.
+proc length {gate} {
+    expr {$gate eq "RST_B" ? $::l_reset : 0.15}
 }
 
 # NETS
@@ -97,14 +104,15 @@ set x_right 42.8
 # gate channel.
 load ws_switch_draft -silent
 foreach {row x w gate left right} $devices {
-    set key $row$w
+    set l [length $gate]
+    set key $row$w,$l
     if {![info exists cells($key)]} {
         if {$row eq "p"} {
             set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-                w $w l 0.15 nf 1 guard 0 topc 0 botc 1]
+                w $w l $l nf 1 guard 0 topc 0 botc 1]
         } else {
             set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-                w $w l 0.15 nf 1 guard 0 topc 1 botc 0]
+                w $w l $l nf 1 guard 0 topc 1 botc 0]
         }
         load ws_switch_draft -silent
     }
@@ -164,13 +172,14 @@ proc stub {net channel x y_from} {
 }
 
 foreach {row x w gate left right} $devices {
+    set contact [expr {[length $gate] / 2.0 + 0.145}]
     if {$row eq "p"} {
-        stub $left p [expr {$x - 0.22}] -0.1
-        stub $right p [expr {$x + 0.22}] -0.1
+        stub $left p [expr {$x - $contact}] -0.1
+        stub $right p [expr {$x + $contact}] -0.1
         stub $gate g $x [expr {-$w - 0.32}]
     } else {
-        stub $left n [expr {$x - 0.22}] [expr {$y_nmos + 0.1}]
-        stub $right n [expr {$x + 0.22}] [expr {$y_nmos + 0.1}]
+        stub $left n [expr {$x - $contact}] [expr {$y_nmos + 0.1}]
+        stub $right n [expr {$x + $contact}] [expr {$y_nmos + 0.1}]
         stub $gate g $x [expr {$y_nmos + $w + 0.275}]
     }
 }
@@ -214,7 +223,7 @@ foreach {net p g n x pin} $nets {
 # RAILS, TAPS AND WELL
 rect metal1 $x_left $y_vdda $x_right [expr {$y_vdda + 1.0}]
 rect metal1 $x_left [expr {$y_vssa - 1.0}] $x_right $y_vssa
-rect nwell $x_left -2.6 $x_right 0.45
+rect nwell $x_left [expr {-$w_reset - 0.6}] $x_right 0.45
 foreach x $taps {
     rect nsubdiff [expr {$x - 0.205}] -0.9 [expr {$x + 0.205}] 0
     rect nsubdiffcont [expr {$x - 0.085}] -0.78 [expr {$x + 0.085}] -0.12

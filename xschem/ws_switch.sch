@@ -30,12 +30,12 @@ C {lab_pin.sym} 20 -510 0 1 {name=l20 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} -20 -480 0 0 {name=l21 sig_type=std_logic lab=PHI_RST}
 C {lab_pin.sym} 20 -450 0 1 {name=l22 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 -480 0 1 {name=l23 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MRST L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MRST L=0.2 W=10.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 1 {name=l24 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 380 -600 0 0 {name=l25 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 420 -570 0 1 {name=l26 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 420 -600 0 1 {name=l27 sig_type=std_logic lab=VDDA}
-T {W=8: about 1 kOhm at ss_cold 1.62 V passing 1.4 V, channel charge under 10 fC on 41 pF} 490 -625 0 0 0.2 0.2 {}
+T {W/L=54: about 1 kOhm at ss_cold 1.62 V passing 1.4 V. L=0.2, since at L=0.15 the open switch leaks 0.3 nA into RAMP at ff, 1.62 V, 85 C} 490 -625 0 0 0.2 0.2 {}
 T {SINK STEERING} 0 -250 0 0 0.4 0.4 {}
 T {minimum-size gates: every load is a few fF and only the order of the edges matters} 0 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MRAMPCP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
