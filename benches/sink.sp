@@ -43,10 +43,12 @@ set num_threads=1
 
 * VCTRL FOR THE RAMP CURRENT OF THE LOAD AT 0.9 V
 * I_R = C_TOT x 1 V / T_RAMP, with C_O as simulated, 20 pF x load and 1 pF of wire.
+* Both DC sweeps take 10 mV steps: with the booster's loop every point needs gmin stepping,
+* and finer steps move the interpolated figures by under 0.5 mV for five times the run time.
 ac lin 1 1k 1k
 let c_out = abs(imag(i(VR))) / (2 * pi * 1e3)
 set c_out = "$&c_out"
-dc VC 0 1.4 2m
+dc VC 0 1.4 10m
 let isink = -i(VR)
 let target = ($c_out + 20e-12 * v(load)[0] + 1e-12) / (4096 * 5.5556e-9)
 meas dc vlock find v(vctrl) when isink=target
@@ -69,7 +71,7 @@ set vdda_ua = "$&vdda_ua"
 
 * OUTPUT SWEEP
 * Swept on to 0.1 V so that the knee is found even when it lies below 0.4 V.
-dc VR 1.4 0.1 -5m
+dc VR 1.4 0.1 -10m
 let isink = -i(VR)
 let floor = -0.99 * $i09
 meas dc headroom find v(ramp) when isink=floor cross=1

@@ -65,11 +65,18 @@ LABELS = {
     "dnl": "DNL over all 4096 codes",
     "vctrl_window": "Locked VCTRL inside the OTA's 52 dB range, margin",
     "ota_sign": "OTA sign (1: sinks while the held ramp is above the target)",
+    "supply_step": "Ramp-end shift for a 10 mV VDDA step after calibration",
+    "start_dnl": "DNL of the first 512 codes, transistors",
     "charge_per_phase": "Charge moved onto C_CAL by S_CAL",
+    "charge_per_phase_mismatch": "Charge moved onto C_CAL by S_CAL, mismatch",
     "park_offset": "Park follower, VPARK less VCTRL",
     "park_phase_margin": "Park follower phase margin",
     "sink_output_resistance": "Sink output resistance, 1.35 to 0.45 V",
     "sink_headroom": "Lowest RAMP with the sink current within 1%",
+    "booster_phase_margin": "Sink booster phase margin, I_R 1 and 5.2 uA",
+    "booster_start": "Sink booster start from VCG at VSSA, to 1% of the current",
+    "phase_input_current": "Extra VDDA current, phases high 0.18 V off VDDA",
+    "phase_drive": "Switch gate drive off its rail, phases high 0.18 V off VDDA",
     "comp_delay_difference": "Comparator delay at 1.30 V less that at 0.50 V",
     "comp_input_flatness": "Comparator RAMP-side capacitance, span over the ramp",
     "comp_image_charge": "Charge of a bright column less a dark one",
@@ -535,7 +542,7 @@ def plot_noise(runs, corners, out, stamp):
 
 def plot_core(cells, layout, out, commit):
     pictures = [need(Path(layout) / f"{cell}.png") for cell in cells]
-    figure, axes = new_figure(2, 3, squeeze=False)
+    figure, axes = new_figure(math.ceil(len(cells) / 3), 3, squeeze=False)
     for axis in axes.flat:
         axis.axis("off")
     for axis, cell, picture in zip(axes.flat, cells, pictures):
@@ -544,6 +551,7 @@ def plot_core(cells, layout, out, commit):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "core.png", f"drawn layout from layout/*.tcl, pictures of commit {commit}, "
          "not to one scale", palette=True)
+    return cells
 
 
 # CAPTIONS
@@ -573,13 +581,12 @@ def figure_text(drawn, commit, pictures):
     for number_, plot in enumerate(PLOTS, start=1):
         if plot == "core":
             if "core" in drawn:
-                text.append("![Drawn core](datasheet/core.png)")
-                text.append(f"*Figure {number_}. The drawn "
-                            "core: ws_switch, ws_ota, ws_vi, ws_sink and ws_ccal, each by its own "
-                            f"Magic script and rendered by layout/render.py (pictures of commit "
-                            f"{pictures}), not to one scale.*")
+                text.append("![Drawn blocks](datasheet/core.png)")
+                text.append(f"*Figure {number_}. The drawn blocks: {words(drawn['core'])}, each "
+                            "by its own Magic script and rendered by layout/render.py (pictures "
+                            f"of commit {pictures}), not to one scale.*")
             else:
-                text.append(f"*Figure {number_}, the drawn core, was skipped in this run of "
+                text.append(f"*Figure {number_}, the drawn blocks, was skipped in this run of "
                             "plots.py; the pictures are in doc/layout.*")
             continue
         name, title, words_ = captions[plot]
@@ -656,8 +663,7 @@ def main(argv):
                 bench = {"ramp": "inl", "lock": "acquire", "noise": "noise"}[plot]
                 drawn[plot] = (*draw(args.runs, corners, out, stamp), cell_note(args.runs, [bench]))
         if "core" not in skip:
-            plot_core(cells, args.layout, out, pictures)
-            drawn["core"] = None
+            drawn["core"] = plot_core(cells, args.layout, out, pictures)
 
         lines = characteristics(rows, values, corners, args.runs)
         benches = list(dict.fromkeys(line[-1] for line in lines if line[2] != "not run"))
