@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan, and a second time on the revised plan. Each finding below names
 the case that fails, how serious it is, what was done about it, the test or run that covers
-it, and where that test stands at this commit. Figures are from schematic simulation; no
-block is drawn yet.
+it, and where that test stands at this commit. Unless an entry says otherwise, results are
+from the CI run of commit ce8186f on a clean clone, in which every leaf cell is simulated from
+its extracted layout and the two comparator columns with them.
 
 First review
 ------------
@@ -29,8 +30,8 @@ First review
        12'h7FF. Both columns decode with gray2bin(code ^ start).
      - ``tb/ws_ctrl_tb.sv`` (``make logic``): never-flip codes, flip at clock 3891 in both
        columns, code1 == ~code0 on every clock, spans of 3277 in both orders.
-     - Passes, 0 failures. The top bench reads spans of 3298 to 3307 codes over the
-       corners.
+     - Passes, 0 failures. The top bench reads spans of 3289 to 3299 codes in both columns
+       over the corners.
    * - R2
      - With the OTA's named input INP on RAMP, an OTA drawn the usual way never sinks from a
        discharged C_CAL, and every code is 4095.
@@ -38,8 +39,9 @@ First review
      - I_OUT = gm (V_INP - V_INN), INP = VTGT and INN = RAMP through S_SMP.
      - ``ota`` bench (row ``ota_sign``) at every corner; planted fault
        ``ota_inputs_swapped``. Calibration from VCTRL = VDDA belongs to the model bench.
-     - ``ota_sign`` is 1 at every corner. The start from a discharged C_CAL is not built
-       yet (model).
+     - ``ota_sign`` is 1 at every corner. From a discharged C_CAL the model enters the 8 mV
+       band in 7 to 8 phases (``cal_phases``) and the transistors in 6 to 7
+       (``acquisition_phases``).
    * - R3
      - VCTRL, referred to VDDA, leaves the OTA's output range at ss_cold, 1.62 V, load 1.3,
        and the loop parks with the ramp crashed.
@@ -47,9 +49,7 @@ First review
      - Standard-threshold VI device, lvt OTA pair with wells on VDDA, I_VI R_S of
        0.17 V, C_O on RAMP.
      - ``window`` bench (row ``vctrl_window``) at every corner and loads 0.7 and 1.3.
-     - VCTRL locks between 0.28 and 0.82 V over the corners and loads, and the loop closes
-       everywhere. The 5T OTA keeps 52 dB from about 0.25 to 0.86 V, so the margin is
-       0.03 V at worst (ss_cold, load 1.3) against 0.1 V. Listed in ``signoff/pending``.
+     - Met after S1: the least margin is 0.137 V (ss_cold, load 1.3) against 0.1 V.
    * - R4
      - Closing S_CAL dumps C_OUT x VCTRL onto C_CAL, 14 to 22 fC at ff_cold, a lock shift of
        2.5 to 3.5 mV.
@@ -57,9 +57,8 @@ First review
      - S_PARK holds OTA_OUT at VPARK, a replica of VCTRL in ws_bias, outside calibration.
        Break-before-make inside ws_switch.
      - ``charge`` bench (row ``charge_per_phase``) at VCTRL 0.3, 0.6 and 0.9 V.
-     - 61 to 86 fC with VCTRL preset 0.3 V away from VPARK: the OTA's output node is
-       about 190 fF. At lock VCTRL is within 0.06 V of VPARK, about 1 mV of lock shift.
-       Listed in ``signoff/pending``.
+     - Met after U1, with the park node on ws_park: 0.15 to 0.21 fC, and 0.44 fC
+       at mean + 3 sigma of 10 mismatch samples (ss_cold and ff_hot).
    * - R5
      - K = 0.4 sat on the stability limit, and D falls at ss_hot, load 1.3, to give a ratio
        of 0.81 between successive errors.
@@ -67,7 +66,7 @@ First review
      - N_CAL = 256 clocks with C_CAL = 80 pF gives K of about 0.5 at tt. C_O = 40 pF
        narrows the spread of D.
      - ``loop`` bench (row ``loop_stability``) at every corner, loads 0.7 and 1.3.
-     - Met, 0.13 to 0.69; the worst is ss_hot, load 1.3.
+     - Met, 0.11 to 0.69; the worst is ss_hot, load 1.3.
    * - R6
      - Without C_O the ramp-end noise reaches about 125 uV at ff_cold, load 0.7.
      - serious
@@ -75,8 +74,7 @@ First review
        ramp, reset and C_CAL terms through the loop with the K and D of its corner.
      - ``noise`` bench (row ``noise``) at every corner, loads 0.7 and 1.3, an estimate from
        .noise.
-     - Missed: 73 to 116 uV, worst at ff_cold, load 0.7 (three attempts recorded in the
-       design notes). Listed in ``signoff/pending``.
+     - Met after S2: 49 to 77 uV, worst at ff_cold, load 0.7.
    * - R7
      - There was no acq input, and a long first calibration phase after a warm reset
        throws a locked loop far off.
@@ -84,19 +82,23 @@ First review
      - Input acq: acq = 0 keeps the lock; acq = 1 runs six acquisition phases of 5632 to
        304 clocks (C_CAL is 80 pF), each at most 1.8 times shorter than the one before.
      - ``tb/ws_ctrl_tb.sv``: warm reset with acq = 0, power-on with acq = 1.
-     - Passes. The reset test and the model from a discharged C_CAL are not built yet.
+     - Passes. The reset test reads 0 unknown outputs with acq at 0 and 1, and ``acquire``
+       locks from a discharged C_CAL in 6 to 7 phases on the transistors.
    * - R8
      - The OTA input pair on RAMP bends the ramp by 0.5 to 0.8 mV near VTGT.
      - serious
      - S_SMP connects the OTA input to RAMP only in hold and calibration.
      - ``inl`` bench (row ``inl``) at every corner, loads 0.7 and 1.3.
-     - Met with S_SMP in place, 0.04 to 0.21 mV. The comparison without S_SMP was not run.
+     - Met with S_SMP in place, 0.09 to 0.23 mV. The comparison without S_SMP was not run.
    * - R9
      - Settling to 0.1 LSB in 256 clocks needs tau <= 134 ns, not 150 ns.
      - minor
      - tau <= 130 ns: S_RST has 0.81 kOhm at ss_cold, 40 ns on 49 pF.
-     - ``calib`` prints top_error_mv, read after S_RST opens.
-     - 0.06 mV at tt, load 1.0.
+     - ``calib`` prints top_error_mv, read at the end of the reset; ws_switch's own row
+       ``reset_settling`` (117 pF from 0.4 V).
+     - ``reset_settling`` reads 5.1 uV at ss_cold against 24.4 uV. Since the sink
+       runs through the reset (V8), top_error_mv reads -4.3 to -2.5 mV, the sink current
+       through S_RST, a span shift that the code-span rows include.
 
 Second review
 -------------
@@ -128,7 +130,8 @@ Second review
        simulated C(V). ws_comp's input capacitance moves from 8.6 to 29 fF over 0.4 to
        1.4 V at tt, so a bank of them would matter.
      - ``inl`` bench with that load.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built (S4): every frame bench builds the bank from its own ws_comp columns. ``inl``
+       reads 0.09 to 0.23 mV and ``inl_bright`` 0.10 to 0.23 mV.
 
 Review of the first cut
 -----------------------
@@ -169,8 +172,8 @@ a window margin of 0.140 V and acquisition in 5 to 8 phases.
        part that follows I_R narrowed the K spread from 2.9 to 2.2 in a trial and was not
        kept (a port on ws_sink and ws_ota for about 5% of noise).
      - ``noise`` at five corners, loads 0.7 and 1.3 (estimate from .noise); ``loop`` for K.
-     - Met on the schematic: 46.7 to 78.1 uV, worst at ff_cold, load 0.7. K spans 0.31
-       (ss_hot, load 1.3) to 0.89 (ff_cold, load 0.7). Extracted core not run yet.
+     - Met: 49 to 77 uV, worst at ff_cold, load 0.7, an estimate from .noise. The loop
+       ratio spans 0.11 to 0.69.
    * - S3
      - CI took 39 minutes on 8 cores; the top bench alone took 30 minutes of one core and
        3.2 GB a corner, and a window run about 5 minutes.
@@ -320,7 +323,136 @@ VCTRL, noise and power through concrete cases, and found U2 to U4; no serious fa
        estimate while an undrawn block sits on it. Neither moves a row (1% of C_CAL).
      - minor
      - ``benches/model_current.sp`` holds ws_park; ws_rampgen and that bench put 50 fF on
-       VCTRL.
+       VCTRL until every block on it was drawn and extracted.
      - ``model``, ``match`` and ``logic``.
      - cal_phases 7 to 8, model against transistors 0.008 to 0.080 mV, logic bench 0
        failures (CI run of commit 4ac3e0b).
+
+Review of the third landing
+---------------------------
+
+The landing with the model, the logic, the flow and the datasheet was read as a design review
+reads it (netlists, layout scripts, benches, model and pending list), with ``.ci/run`` on a
+clean clone, runs at conditions that CI does not cover, a VDDA step run and a step-response run
+of the model on the tables of a CI run. The plan ahead was then reviewed by one reviewer,
+whose finding on the sink is W5. Results are from the CI run of commit ce8186f on a clean
+clone unless an entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at this commit
+   * - V1
+     - The model's OTA has no dynamics, so its K is too high. After a +20 mV target step on
+       the tables of a CI run the model's ratio 1 - K reads -0.255 at ff_cold, load 0.7,
+       0.535 at ss_hot, load 1.3 and 0.184 at tt, load 0.7, where the loop bench reads
+       0.094, 0.677 and 0.417.
+     - serious
+     - The OTA's output current as a first-order lag, or its charge per phase against the
+       error, from a transient block run at each corner.
+     - The model's loop ratio against the loop bench at every corner and both loads.
+     - Open, with the next piece of work.
+   * - V2
+     - ``model_match`` compares only the lock point, where the integrated OTA current and
+       the switch charge cancel whatever the current and capacitance tables hold. A 10%
+       error in the current table moves the figure by about 0.05 mV (estimate).
+     - serious
+     - Rows that hold the model against the transistors where its tables matter: the loop
+       ratio, the locked VCTRL, the acquisition record and the open-loop table check.
+     - A planted fault that scales the model's current table by 0.9, caught by one of them
+       while ``model_match`` passes.
+     - Open, with the next piece of work.
+   * - V3
+     - The datasheet said that supply ripple within a frame stays out of the ramp current,
+       and no bench drove VDDA with anything but DC. The V-to-I device takes a VDDA step on
+       its V_SD whole: 0.135 mV of ramp end for a 10 mV step after calibration (review run,
+       ff_cold and ss_hot).
+     - serious until shown
+     - A supply bench: from the searched lock, VDDA steps by 10 mV of either sign in the
+       reset phase with VCTRL held on C_CAL, and the next ramp end is read against the same
+       run without the step. No circuit change was needed.
+     - ``supply`` (row ``supply_step``, at most 0.25 mV) at five corners, loads 0.7 and
+       1.3, on the extracted IP.
+     - Met at five corners on the extracted IP: -0.127 to 0.135 mV over both signs and loads,
+       the largest at ff_cold, load 0.7.
+   * - V4
+     - ``calib`` and ``top`` started 5 mV off lock and read after five and three phases. At
+       ss_hot, load 1.3 (ratio 0.68) that left 0.73 and 1.57 mV of the start in the figures,
+       most of the worst ``bottom_error`` and ``function_corners`` readings.
+     - minor
+     - ``calib`` starts 1.2 mV off lock and reads after four phases, a frame less than
+       before, which leaves about 0.26 mV of the start at the smallest loop gain, while a
+       loop of the wrong sign still grows to about 16 mV at ff_cold. ``top`` starts 3 mV
+       off. After three phases no start does both, since the ratio of a wrong-sign loop's
+       growth at ff_cold to a healthy loop's residual at ss_hot is (1.91 / 0.68)^3 = 22,
+       short of the 27 that 8 mV against 0.3 mV needs. 3 mV keeps the wrong sign past 8 mV
+       at tt (about 11 mV) and leaves about 0.9 mV at ss_hot.
+     - Faults ``ota_inputs_swapped_calib`` (row ``bottom_error``) and
+       ``ota_inputs_swapped_top`` (row ``function_typical``) in the faults check.
+     - Met in ``calib``: ``bottom_error`` reads 0.30 mV at ss_hot, load 1.3, and
+       ``ota_inputs_swapped_calib`` is caught. Not met in ``top``, for the reason above:
+       ``function_corners`` reads 0.95 mV at ss_hot, about 0.9 mV of it the start,
+       and ``ota_inputs_swapped_top`` is caught.
+   * - V5
+     - ws_bias burned 4.4 uA in a VPARK replica that drove nothing since the park follower.
+     - minor
+     - Removed before ws_bias was drawn. The OTA table bench holds OUT at a ws_park copy at the
+       tables' lock VCTRL; the sink bench reads VPARK from ws_park.
+     - Row ``power``.
+     - Met: ``power`` reads 0.110 mW at tt, against 0.115 mW with the replica.
+   * - V6
+     - The interface was not stated: the phases entered ws_switch at "0 or VDDA", the
+       comparator outputs left at VDDA levels, and the flow's constraints budgeted 2 ns for a
+       level shifter that did not exist.
+     - minor
+     - ws_ctrl runs on the digital supply, which may differ from VDDA by up to 0.18 V. The
+       phases drive ws_switch's own input inverters on VDDA, which need no level shifter;
+       the datasheet states the domains and the constraints name the inverters.
+     - ``phase_levels`` (rows ``phase_input_current``, at most 5 uA, and ``phase_drive``,
+       every switch driven to within 10 mV of its rail) at five corners, with the phases high
+       0.18 V below and above VDDA.
+     - Met at five corners: at most 1.26 uA, and every switch driven to within
+       0.8 mV of its rail. The four crossings read the same (``doc/crossings.md``).
+   * - V7
+     - The loop ratio at ss_hot, load 1.3 is 0.68 against 0.75 at nominal; 3 sigma of the
+       OTA's gm mismatch (6.2%) gives about 0.74, and 2% low IBIAS crosses the limit.
+     - serious
+     - A loop-stability row with the mismatch run; narrow K's spread if it misses.
+     - ``loop_stability`` with 10 samples at ss_hot, load 1.3 and ff_cold, load 0.7.
+     - Open, with the next piece of work.
+   * - V8
+     - The ramp started with a 0.4 mV step up as PHI_RAMP coupled into RAMP and then ran up
+       to 40% fast for about 100 clocks while VCG charged; the model's DNL read 0.34 to 0.73
+       LSB over all codes.
+     - minor
+     - With the regulated sink of W5 the sink runs from the start of reset, its current
+       through S_RST (2.5 to 4.3 mV below VTOP, a span shift under 0.5%), so the ramp falls
+       at full slope as soon as S_RST opens; counting starts four clocks later.
+     - ``inl`` (row ``start_dnl``: DNL of the first 512 codes of a locked transistor ramp,
+       read at every counting clock, within 0.5 LSB) at five corners, loads 0.7 and 1.3; the
+       model's ``dnl`` stretch row.
+     - Met: ``start_dnl`` reads 0.0039 to 0.0044 LSB at five corners and both loads, and the
+       model's DNL over all codes 0.036 to 0.052 LSB, so the stretch row is met too.
+   * - W5
+     - A gain-boosted sink conflicted with the VCG switch: left to the switch the booster
+       moves VCG by only 10 to 20 mV, and grounded between ramps a 1 to 2 uA booster needs
+       160 to 490 clocks to slew VCG back; an NMOS-gate booster puts the knee near 0.65 V.
+     - serious
+     - No VCG switch. The output cascode is regulated by a PMOS-input booster (pfet_01v8 pair
+       with its well on its own 2 uA tail, NMOS mirror load) whose reference is the input
+       units' own drain, so no replica in ws_bias is needed and the output unit's V_DS
+       tracks the input units'. The sink runs without a break, and ws_switch steers it onto
+       RAMP (S_SINK) or into VDDA (S_DUMP). ws_sink is redrawn with the booster above the
+       unchanged 4:1 common centroid.
+     - ``sink`` (rows ``sink_output_resistance`` and ``sink_headroom``) at five corners and
+       both loads; ``booster`` (rows ``booster_phase_margin`` at I_R of 1 and 5.2 uA, and
+       ``booster_start`` from VCG at VSSA) at five corners; ``noise``.
+     - Met: ``sink_output_resistance`` reads 3.6 to 26 GOhm, least at ss_hot, load 1.3,
+       against 0.049 GOhm before; ``sink_headroom`` 0.205 to 0.267 V; the booster's phase
+       margin 66.8 to 67.5 deg and its start 282 to 328 clocks; ``noise`` 49 to 77 uV.

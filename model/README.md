@@ -4,7 +4,7 @@ The model stands in for the transistors in records too long for CI: a lock from 
 C_CAL over hundreds of frames, the ramp over all 4096 codes, and a target step. It runs in
 Icarus with ws_ctrl itself, so the phases are the logic's own. Its tables are never committed.
 Every model and match bench run makes them from block runs at its own corner and load, through
-the corner's models and netlists (the drawn core from its extraction), and then runs the model.
+the corner's models and netlists (every leaf cell from its extraction), and then runs the model.
 
 ## Equations
 

@@ -103,4 +103,5 @@ ws_bias keeps its VPARK branch (4.4 uA). `benches/model_ota.sp` holds the OTA ou
 for the model's tables, `benches/sink.sp` prints it, and the noise, window, model_comp and
 model_current benches wire the pin. In ws_rampgen its output is the unconnected net
 VPARK_REPLICA. Removing the branch would save about 8 uW at tt once the model's OTA table is
-held at another level. ws_park is simulated from its schematic and has no layout yet.
+held at another level. The branch was later removed, the OTA table bench now parks OUT on a
+ws_park copy, and ws_park is drawn (layout/ws_park.tcl) and simulated from its extraction.

@@ -29,4 +29,6 @@ clocks later, clear of S_RST's edge.
 On the schematic at tt the first 512 codes of a locked transistor ramp, read at every
 counting clock, have a DNL of at most 0.0033 LSB (`inl` bench, row `start_dnl`), and the
 model's DNL over all codes falls from 0.50 to 0.025 LSB (`model` bench). The model's start
-table now runs from S_RST opening and holds 0.08 mV of excess drop at tt.
+table now runs from S_RST opening and holds 0.08 mV of excess drop at tt. On the extracted IP
+(CI run of commit ce8186f) `start_dnl` reads 0.0039 to 0.0044 LSB at the five corners and both
+loads, and the model's DNL over all codes 0.036 to 0.052 LSB.

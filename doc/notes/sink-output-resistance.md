@@ -54,9 +54,21 @@ through 100 Ohm, least values over OUT from 1.35 to 0.45 V:
 The booster's loop gain is 41 to 43 dB with a unity gain at 1.8 to 2.8 MHz. Its noise
 reaches the sink current only through the main devices' output conductance, so the noise
 row does not move. In the sink bench, which adds S_SINK and the locked current of each load,
-the row reads 15.5 to 23.7 GOhm at tt on the schematic; the figures of the extracted IP are
-in the closing records of the full run.
+the row reads 15.5 to 23.7 GOhm at tt on the schematic.
 
 From VCG at VSSA, as after power-on, the sink current settles within 1% in 160 to 330
 clocks. The booster slews VCG in under 1 us; the rest is the main devices' own channel
 charge, which the booster does not speed up.
+
+## Result on the extracted IP
+
+The CI run of commit ce8186f, with every leaf cell from its extracted layout, reads
+`sink_output_resistance` at 3.6 to 26 GOhm over the five corners and both loads, least at
+ss_hot, load 1.3, and `sink_headroom` at 0.205 to 0.267 V. The row is met, on the second
+recorded attempt, and leaves `signoff/pending`. The INL rows read 0.09 to 0.23 mV (dark) and
+0.10 to 0.23 mV (bright), and the noise row 49 to 77 uV, within what the first sink
+gave.
+
+At the crossing ff, 1.62 V, 85 C the row first read 0.57 GOhm. The cause was the open reset
+switch, not the sink (design note "Reset switch leakage at fast, hot and low supply"); with
+S_RST at L=0.2 the crossing reads 7.96 GOhm.
