@@ -13,8 +13,10 @@ VTOP and the leakage is three decades lower, which is why no locked corner showe
 
 Fix: S_RST is three pfet_01v8 W=3.6 L=0.2, the same W/L of 54. On the extracted netlist of
 the crossing the open switch passes 0.1 pA at 0.45 V, and the row reads 7.95 GOhm there
-(`signoff sim crossings/crossings.toml sink --corner ff_hot_low_supply`). Its channel charge
+(`signoff sim crossings/crossings.toml sink --corner ff_hot_low_supply` at commit 151d914,
+and 7.96 GOhm in `make crossings` at ce8186f). Its channel charge
 rises by a factor of 1.6, which stays inside the reset phase, 260 clocks before counting
-starts. ws_switch's own reset-settling row reads 5.1 uV at ss_cold against 24.4 uV. The P row
+starts. ws_switch's own reset-settling row reads 5.1 uV at ss_cold against 24.4 uV (CI run
+of ce8186f). The P row
 of the layout is 1.6 um taller, and the middle finger sits 0.41 um left of S_TGT's gate so
 that their gate stubs, which rise and fall to different tracks, stay apart.
