@@ -1,7 +1,7 @@
 # Reset switch leakage at fast, hot and low supply
 
 The crossing runs on the drawn IP read `sink_output_resistance` at 0.57 GOhm at ff, 1.62 V,
-85 C (ff_hot_low_supply, load 1.3), against 1 GOhm. The locked corners read 3.5 GOhm or more.
+85 C (ff_hot_low_supply, load 1.3), against 1 GOhm. The locked corners read 3.6 GOhm or more.
 
 The sink was not the cause. An operating point at each step of the output sweep showed the
 output unit's drain held within 13 uV by the booster and the current through S_SINK constant,
@@ -12,7 +12,7 @@ S_RST: four pfet_01v8 W=2 L=0.15, whose gate sits at VDDA and so only 0.22 V abo
 VTOP, and the subthreshold slope puts the leakage over three decades lower (an estimate),
 which is why no locked corner showed it.
 
-Fix: S_RST is three pfet_01v8 W=3.6 L=0.2, the same W/L of 54. In a trial on the crossing's
+Fix: S_RST is three pfet_01v8 W=3.6 L=0.2, with about the same W/L (54 against 53). In a trial on the crossing's
 extracted netlist with the fingers at L=0.2, the open switch passed about 0.1 pA at 0.45 V.
 The drawn switch reads 7.95 GOhm at the crossing (`signoff sim crossings/crossings.toml sink
 --corner ff_hot_low_supply` at commit 151d914) and 7.96 GOhm in `make crossings` at ce8186f.
