@@ -405,7 +405,8 @@ clone unless an entry says otherwise.
      - Removed before ws_bias was drawn. The OTA table bench holds OUT at a ws_park copy at the
        tables' lock VCTRL; the sink bench reads VPARK from ws_park.
      - Row ``power``.
-     - Met: ``power`` reads 0.110 mW at tt, against 0.115 mW with the replica.
+     - Met: ``power`` read 0.105 mW at tt without the replica (CI run of commit 0c76b51),
+       against 0.115 mW with it, and reads 0.110 mW with the sink's 2 uA booster.
    * - V6
      - The interface was not stated: the phases entered ws_switch at "0 or VDDA", the
        comparator outputs left at VDDA levels, and the flow's constraints budgeted 2 ns for a
