@@ -56,3 +56,32 @@ proc metal_ptap {x1 x2 y} {
     area $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     sky130::mcon_draw
 }
+
+# A device from the kit's generator, with its diffusion and gate-contact boxes in internal
+# units (0.005 um): {cell dx1 dy1 dx2 dy2 px1 py1 px2 py2}. Generating loads the new cell,
+# so the cell being drawn, into, is loaded again.
+proc generated {kind w l nf contact diffusion into} {
+    set topc [expr {$contact eq "top"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
+        w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}]]
+    load $cell -silent
+    box values -1000000 -1000000 1000000 1000000
+    select area $diffusion
+    lassign [select bbox] dx1 dy1 dx2 dy2
+    select clear
+    box values -1000000 -1000000 1000000 1000000
+    select area polycont
+    lassign [select bbox] px1 py1 px2 py2
+    select clear
+    load $into -silent
+    return [list $cell $dx1 $dy1 $dx2 $dy2 $px1 $py1 $px2 $py2]
+}
+
+# Metal bus along x and metal3 riser along y, each through the points given
+proc bus {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.18}]
+}
+
+proc riser {x y1 y2} {
+    rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.19}]
+}

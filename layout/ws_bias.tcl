@@ -15,19 +15,9 @@ set nmos_slots {dummy MN0 MN1 dummy}
 proc device {kind w l nf contact} {
     set key $kind,$w,$l,$nf,$contact
     if {![info exists ::devices($key)]} {
-        set top [expr {$contact eq "top"}]
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
-            w $w l $l nf $nf guard 0 topc $top botc [expr {1 - $top}]]
-        load $cell -silent
-        box values -1000000 -1000000 1000000 1000000
-        select area [expr {[string match pfet* $kind] ? "pdiff" : "ndiff"}]
-        lassign [select bbox] dx1 dy1 dx2 dy2
-        select clear
-        box values -1000000 -1000000 1000000 1000000
-        select area polycont
-        lassign [select bbox] px1 py1 px2 py2
-        select clear
-        load bias_draft -silent
+        lassign [generated $kind $w $l $nf $contact \
+            [expr {[string match pfet* $kind] ? "pdiff" : "ndiff"}] bias_draft] \
+            cell dx1 dy1 dx2 dy2 px1 py1 px2 py2
         set xc [expr {($dx1 + $dx2) * 0.0025}]
         set yc [expr {($dy1 + $dy2) * 0.0025}]
         set ::devices($key) [list $cell $xc $yc \
@@ -47,14 +37,6 @@ proc place {kind w l nf contact x y} {
 
 proc column {layer x y1 y2} {
     rect $layer [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
-proc bus {layer x1 x2 y} {
-    rect $layer [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.18}]
-}
-
-proc riser {x y1 y2} {
-    rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.19}]
 }
 
 load bias_draft -silent

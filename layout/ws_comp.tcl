@@ -16,18 +16,9 @@ proc device {kind w l contact} {
     set key $kind,$w,$l,$contact
     if {[info exists ::devices($key)]} {return $::devices($key)}
     set topc [expr {$contact eq "top"}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
-        w $w l $l nf 1 guard 0 topc $topc botc [expr {1 - $topc}]]
-    load $cell -silent
-    box values -1000000 -1000000 1000000 1000000
-    select area [dict get {pfet_01v8 pdiff pfet_01v8_lvt pdiff nfet_01v8 ndiff nfet_03v3_nvt mvndiff} $kind]
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    box values -1000000 -1000000 1000000 1000000
-    select area polycont
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
-    load comp_draft -silent
+    lassign [generated $kind $w $l 1 $contact \
+        [dict get {pfet_01v8 pdiff pfet_01v8_lvt pdiff nfet_01v8 ndiff nfet_03v3_nvt mvndiff} $kind] \
+        comp_draft] cell dx1 dy1 dx2 dy2 px1 py1 px2 py2
     set ::devices($key) [dict create cell $cell \
         x [expr {($dx1 + $dx2) * 0.0025}] y [expr {($dy1 + $dy2) * 0.0025}] \
         strip [expr {($py1 + $py2) * 0.0025 - ($dy1 + $dy2) * 0.0025}] \

@@ -187,19 +187,9 @@ rect metal3 -0.2 [expr {$YC + 3.1}] 0.2 [expr {$rt + 1.0}]                  ;# O
 proc device {kind w l nf contact} {
     set key $kind,$w,$l,$nf,$contact
     if {[info exists ::devices($key)]} {return $::devices($key)}
-    set topc [expr {$contact eq "top"}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 \
-        w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}]]
-    load $cell -silent
-    box values -1000000 -1000000 1000000 1000000
-    select area [expr {$kind eq "pfet" ? "pdiff" : "ndiff"}]
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    box values -1000000 -1000000 1000000 1000000
-    select area polycont
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
-    load ws_sink_draft -silent
+    lassign [generated ${kind}_01v8 $w $l $nf $contact \
+        [expr {$kind eq "pfet" ? "pdiff" : "ndiff"}] ws_sink_draft] \
+        cell dx1 dy1 dx2 dy2 px1 py1 px2 py2
     set ::devices($key) [dict create cell $cell \
         x [expr {($dx1 + $dx2) * 0.0025}] y [expr {$dy1 * 0.005}] \
         strip [list [expr {$px1 * 0.005 - 0.03}] [expr {$py1 * 0.005 - 0.03 - $dy1 * 0.005}] \
