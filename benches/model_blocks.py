@@ -24,6 +24,8 @@ START_CLOCKS = list(range(0, 513, 8))
 LATER_CLOCKS = list(range(1024, 4097, 512)) + [tables.FALL_CLOCKS]
 VTOP = 1.4
 VTGT = 0.4
+HOLD_CLOCKS = 8          # from PHI_SMP rising to S_CAL closing
+CAL_CLOCKS = 256
 MODEL_SOURCES = ["rtl/ws_gray_counter.sv", "rtl/ws_sync.sv", "rtl/ws_seq.sv", "rtl/ws_ctrl.sv",
                  "model/ws_table.sv", "model/ws_rampgen_model.sv", "model/ws_comp_model.sv"]
 
@@ -60,10 +62,26 @@ def ota_tables(folder, header, netlist, vctrl_park):
     figures, _ = run_deck("model_ota", deck_text("benches/model_ota.sp", header, netlist, extra),
                           folder)
     figure(figures, "model_ota_sweeps", "model_ota")
-    outputs, currents = tables.read_blocks(folder / "ota_table.txt", len(OTA_DIFFERENCES))
+    vdda = float(os.environ["SIGNOFF_VDD"])
+    outputs = np.round(np.arange(0.0, vdda + 1e-9, 0.02), 4)
+    currents = tables.read_transient_sweeps(folder / "ota_table.txt", len(OTA_DIFFERENCES),
+                                            outputs)
     tables.write_table(folder / "model_ota.txt", outputs, currents, OTA_DIFFERENCES)
+
+    step = np.loadtxt(folder / "ota_step.txt", ndmin=2)
+    if step.shape[1] != 2:
+        raise RuntimeError("model_ota wrote an unreadable ota_step.txt")
+    # LAG OF THE MIRROR HALF
+    # S_CAL closes eight clocks after the input joins RAMP: the OTA's current before that,
+    # with the gate feedthrough of the step, goes into the park and is left out of the fit.
+    start = figure(figures, "model_ota_step_start_s", "model_ota")
+    hold = HOLD_CLOCKS * tables.TCLK
+    fast, tau, rms = tables.fit_lag(step[:, 0], step[:, 1], start, skip=hold)
+    ratio = tables.lag_charge_ratio(step[:, 0], step[:, 1], start, fast, tau,
+                                    (hold, hold + CAL_CLOCKS * tables.TCLK))
     return {"c_inn": figure(figures, "model_c_inn_f", "model_ota"),
-            "vpark": figure(figures, "model_vpark_v", "model_ota")}
+            "vpark": figure(figures, "model_vpark_v", "model_ota"),
+            "ota_fast": fast, "ota_tau": tau, "ota_lag_rms": rms, "ota_charge_ratio": ratio}
 
 
 # RAMP NODE AND RAMP CURRENT
@@ -187,6 +205,8 @@ def make_tables(folder, load=1.0):
     current = current_tables(folder, header, netlist)
     preset = lock_preset(current, capacitance)
     summary = ota_tables(folder, header, netlist, preset)
+    summary["current"] = current
+    summary["capacitance"] = capacitance
     summary["charge"] = charge_table(folder, header, netlist)
     summary["delays"] = comp_table(folder, header, netlist)
     summary.update(frame_check(folder, header, netlist, load, current, capacitance,
@@ -198,6 +218,8 @@ def make_tables(folder, load=1.0):
         handle.write(f"c_inn {summary['c_inn']:.9g}\n")
         handle.write(f"table_load {load:.6g}\n")
         handle.write(f"vdda {vdda:.6g}\n")
+        handle.write(f"ota_tau {summary['ota_tau']:.9g}\n")
+        handle.write(f"ota_fast {summary['ota_fast']:.9g}\n")
     return summary
 
 

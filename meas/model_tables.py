@@ -38,11 +38,21 @@ def read_blocks(path, count):
 def read_transient_sweeps(path, count, grid):
     """Currents on a VCTRL grid from `count` transient sweeps of 'time vctrl current' lines.
 
-    Each sweep takes VCTRL up and back down. The mean of the two halves cancels the current
+    Each sweep takes VCTRL up and back down, in time steps of its own. The mean of the two halves cancels the current
     that the moving gate displaces.
     """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if data.shape[1] != 3:
+        raise ValueError(f"{path}: expected 3 columns, found {data.shape[1]}")
+    # each sweep is a transient of its own, with its own time steps, from time 0
+    starts = np.flatnonzero(np.diff(data[:, 0]) < 0) + 1
+    if len(starts) + 1 != count:
+        raise ValueError(f"{path}: {len(starts) + 1} sweeps, expected {count}")
     result = []
-    for sweep in read_sweeps(path, count, 3):
+    for sweep in np.split(data, starts):
         turn = int(np.argmax(sweep[:, 1]))
         halves = []
         for part in (sweep[:turn + 1], sweep[turn:][::-1]):
@@ -154,3 +164,64 @@ def preset_for_end(current, capacitance, top, end, low, high, tolerance=1e-4):
         else:
             high = middle
     return (low + high) / 2
+
+
+# OTA LAG
+# The OTA's step response, with OUT held: i(t) = i_0 + A (1 - (1 - f) exp(-(t - t_0) / tau))
+# after the input steps at t_0. f is the share that follows the input at once.
+
+def fit_lag(times, currents, start, skip=0.0, taus=np.geomspace(10e-9, 20e-6, 600)):
+    """(fast share f, time constant tau, rms residual as a share of A) of a step response.
+
+    The first `skip` seconds after the step are left out of the fit.
+    """
+    times = np.asarray(times, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if times.shape != currents.shape or times.ndim != 1 or np.any(np.diff(times) <= 0):
+        raise ValueError("a step response needs rising times and one current a time")
+    before = (times > 0.5 * start) & (times < start)
+    after = times > start + skip
+    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 20:
+        raise ValueError("the step response holds too few points before or after the step")
+    if times[-1] - start < 5 * taus[0]:
+        raise ValueError("the step response ends too soon after the step")
+    settled = currents[before].mean()
+    elapsed = times[after] - start
+    change = currents[after] - settled
+
+    best = None
+    for tau in taus:
+        basis = np.column_stack([np.ones_like(elapsed), -np.exp(-elapsed / tau)])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, change, rcond=None)
+        residual = float(np.sum((basis @ coefficients - change) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients)
+    residual, tau, (final, lagging) = best
+    if abs(final) < 1e-15:
+        raise ValueError("the step response does not move")
+    if tau in (taus[0], taus[-1]):
+        raise ValueError(f"the lag {tau:.3g} s lies on the end of the fitted range")
+    share = 1.0 - lagging / final
+    rms = np.sqrt(residual / len(elapsed)) / abs(final)
+    if not -0.5 <= share <= 1.0 or rms > 0.1:
+        raise ValueError(f"the step response is no single lag (f {share:.3f}, rms {rms:.3f})")
+    return share, tau, rms
+
+
+def lag_charge_ratio(times, currents, start, share, tau, window):
+    """Charge of the fitted lag over `window` (from, to, in s after the step) against the
+    step response's own, each less the current before the step."""
+    times = np.asarray(times, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    before = (times > 0.5 * start) & (times < start)
+    inside = (times >= start + window[0]) & (times <= start + window[1])
+    if np.count_nonzero(before) < 3 or np.count_nonzero(inside) < 10:
+        raise ValueError("the step response does not cover the window")
+    change = currents - currents[before].mean()
+    final = change[-1]
+    elapsed = times[inside] - start
+    lag = final * (1 - (1 - share) * np.exp(-elapsed / tau))
+    measured = np.trapezoid(change[inside], elapsed)
+    if abs(measured) < 1e-24:
+        raise ValueError("the step response carries no charge in the window")
+    return float(np.trapezoid(lag, elapsed) / measured)

@@ -29,6 +29,8 @@ module ws_rampgen_model #(
   real c_inn;                        // OTA input gate joined to RAMP in hold (F)
   real table_load;                   // load of the capacitance run
   real vdda;
+  real ota_tau;                      // lag of the OTA's mirror half (s)
+  real ota_fast;                     // share of the OTA current that does not lag
 
   string folder;
 
@@ -45,6 +47,8 @@ module ws_rampgen_model #(
         "c_inn":      c_inn = value;
         "table_load": table_load = value;
         "vdda":       vdda = value;
+        "ota_tau":    ota_tau = value;
+        "ota_fast":   ota_fast = value;
         default:      $fatal(1, "unknown scalar %s in %s", name, path);
       endcase
     end
@@ -57,6 +61,8 @@ module ws_rampgen_model #(
     c_inn      = -1.0;
     table_load = -1.0;
     vdda       = -1.0;
+    ota_tau    = -1.0;
+    ota_fast   = 2.0;
     if (!$value$plusargs("tables=%s", folder)) $fatal(1, "no +tables=FOLDER");
     ramp_current.load({folder, "/model_current.txt"});
     cap_dark.load({folder, "/model_cap_dark.txt"});
@@ -66,7 +72,8 @@ module ws_rampgen_model #(
     switch_charge.load({folder, "/model_charge.txt"});
     ramp_start.load({folder, "/model_start.txt"});
     read_scalars({folder, "/model_scalars.txt"});
-    if (top_step > 1.0 || end_step > 1.0 || c_inn < 0.0 || table_load < 0.0 || vdda < 0.0)
+    if (top_step > 1.0 || end_step > 1.0 || c_inn < 0.0 || table_load < 0.0 || vdda < 0.0
+        || ota_tau <= 0.0 || ota_fast > 1.0)
       $fatal(1, "model_scalars.txt misses a value");
   end
 
@@ -84,12 +91,25 @@ module ws_rampgen_model #(
     return ota_current.at(output_level, held - vtgt);
   endfunction
 
+  // OTA LAG
+  // The output transistor's half of the current follows the input at once, the mirror's half
+  // through the mirror node's pole: I_OTA = f I_DC + (1 - f) I_SLOW, with
+  // dI_SLOW/dt = (I_DC - I_SLOW) / tau. Outside S_SMP the input is parked at VTGT.
+  real i_slow = 0.0;
+
+  function automatic real ota_input();
+    return phi_smp ? ramp : vtgt;
+  endfunction
+
   // STATE
-  // C_CAL starts discharged, with VCTRL at VDDA and the V-to-I branch off.
+  // C_CAL starts discharged, with VCTRL at VDDA and the V-to-I branch off, unless a run
+  // starts it elsewhere (+vctrl_start=V).
+  real vctrl_start;
   initial begin
     ramp  = 0.0;
     #0;
     vctrl = vdda;
+    if ($value$plusargs("vctrl_start=%f", vctrl_start)) vctrl = vctrl_start;
   end
 
   // PHASE EDGES
@@ -109,6 +129,7 @@ module ws_rampgen_model #(
   // block run from then on.
   real dt;
   real ramp_time;
+  real i_dc;
   initial begin
     dt = STEP * 1.0e-9;
     ramp_time = 0.0;
@@ -121,7 +142,10 @@ module ws_rampgen_model #(
         ramp_time = ramp_time + dt;
       end
       if (!phi_ramp || phi_rst) ramp_time = 0.0;
-      if (phi_cal) vctrl = vctrl + i_ota(ramp, vctrl) / cap_vctrl.at(vctrl) * dt;
+      i_dc = i_ota(ota_input(), vctrl);
+      i_slow = i_slow + (i_dc - i_slow) * (1.0 - $exp(-dt / ota_tau));
+      if (phi_cal)
+        vctrl = vctrl + (ota_fast * i_dc + (1.0 - ota_fast) * i_slow) / cap_vctrl.at(vctrl) * dt;
       #(STEP);
     end
   end

@@ -148,3 +148,101 @@ def test_preset_out_of_range_fails():
     with pytest.raises(ValueError):
         tables.preset_for_end(flat_current(1e-9), ([0.3, 1.5], [100e-12, 100e-12]), 1.4, 0.4,
                               0.0, 1.7)
+
+
+def step_response(share, tau, final=-3e-9, start=1e-6, stop=9e-6, offset=2e-11):
+    times = np.arange(0.0, stop, 5e-9)
+    elapsed = np.clip(times - start, 0.0, None)
+    currents = offset + np.where(times > start,
+                                 final * (1 - (1 - share) * np.exp(-elapsed / tau)), 0.0)
+    return times, currents
+
+
+@pytest.mark.parametrize("share, tau", [(0.5, 0.7e-6), (0.0, 1.4e-6), (0.3, 0.35e-6)])
+def test_lag_of_a_known_step_response(share, tau):
+    found_share, found_tau, rms = tables.fit_lag(*step_response(share, tau), 1e-6)
+    assert found_share == pytest.approx(share, abs=0.01)
+    assert found_tau == pytest.approx(tau, rel=0.02)
+    assert rms < 0.01
+
+
+def test_lag_tells_a_doubled_time_constant():
+    _, short, _ = tables.fit_lag(*step_response(0.5, 0.5e-6), 1e-6)
+    _, long, _ = tables.fit_lag(*step_response(0.5, 1.0e-6), 1e-6)
+    assert long / short == pytest.approx(2.0, rel=0.03)
+
+
+def test_lag_of_either_sign():
+    positive = tables.fit_lag(*step_response(0.4, 0.6e-6, final=3e-9), 1e-6)
+    negative = tables.fit_lag(*step_response(0.4, 0.6e-6, final=-3e-9), 1e-6)
+    assert positive[:2] == pytest.approx(negative[:2], rel=1e-3)
+
+
+def test_lag_of_a_flat_response_fails():
+    times = np.arange(0.0, 9e-6, 5e-9)
+    with pytest.raises(ValueError):
+        tables.fit_lag(times, np.full_like(times, 1e-11), 1e-6)
+
+
+def test_lag_of_a_record_that_stops_at_the_step_fails():
+    times, currents = step_response(0.5, 0.7e-6, stop=1.05e-6)
+    with pytest.raises(ValueError):
+        tables.fit_lag(times, currents, 1e-6)
+
+
+def test_lag_of_a_ringing_response_fails():
+    times, currents = step_response(0.5, 0.7e-6)
+    ringing = currents + np.where(times > 1e-6, 2e-9 * np.sin(2 * np.pi * 2e6 * times), 0.0)
+    with pytest.raises(ValueError):
+        tables.fit_lag(times, ringing, 1e-6)
+
+
+def test_lag_of_garbled_times_fails():
+    times, currents = step_response(0.5, 0.7e-6)
+    with pytest.raises(ValueError):
+        tables.fit_lag(times[::-1], currents, 1e-6)
+
+
+def test_transient_sweeps_of_unequal_length(tmp_path):
+    grid = np.round(np.arange(0, 1.8001, 0.01), 4)
+    rows = sweep_rows(lambda v: 2e-6 * v, 0.0, points=201) \
+        + sweep_rows(lambda v: -1e-6 * v, 0.0, points=317)
+    found = tables.read_transient_sweeps(write_lines(tmp_path / "t.txt", rows), 2, grid)
+    assert np.allclose(found[0], 2e-6 * grid, atol=1e-12)
+    assert np.allclose(found[1], -1e-6 * grid, atol=1e-12)
+
+
+def test_transient_sweeps_of_the_wrong_count_fail(tmp_path):
+    grid = np.round(np.arange(0, 1.8001, 0.01), 4)
+    rows = sweep_rows(lambda v: v, 0.0) + sweep_rows(lambda v: v, 0.0)
+    with pytest.raises(ValueError):
+        tables.read_transient_sweeps(write_lines(tmp_path / "t.txt", rows), 3, grid)
+
+
+def test_lag_skips_the_feedthrough_after_the_step():
+    times, currents = step_response(0.4, 0.7e-6)
+    spike = (times > 1e-6) & (times < 1.03e-6)
+    currents = currents + np.where(spike, 5e-9, 0.0)
+    share, tau, _ = tables.fit_lag(times, currents, 1e-6, skip=44e-9)
+    assert share == pytest.approx(0.4, abs=0.01)
+    assert tau == pytest.approx(0.7e-6, rel=0.02)
+
+
+def test_charge_of_the_right_lag_matches():
+    times, currents = step_response(0.4, 0.7e-6)
+    ratio = tables.lag_charge_ratio(times, currents, 1e-6, 0.4, 0.7e-6, (44e-9, 1.47e-6))
+    assert ratio == pytest.approx(1.0, abs=2e-3)
+
+
+def test_charge_of_a_lag_with_no_fast_share_falls_short():
+    times, currents = step_response(0.5, 0.7e-6)
+    slow = tables.lag_charge_ratio(times, currents, 1e-6, 0.0, 0.7e-6, (44e-9, 1.47e-6))
+    expected = (1.47e-6 - 44e-9 - 0.7e-6 * (np.exp(-44e-9 / 0.7e-6) - np.exp(-1.47e-6 / 0.7e-6))) \
+        / (1.47e-6 - 44e-9 - 0.35e-6 * (np.exp(-44e-9 / 0.7e-6) - np.exp(-1.47e-6 / 0.7e-6)))
+    assert slow == pytest.approx(expected, rel=3e-3)
+
+
+def test_charge_outside_the_record_fails():
+    times, currents = step_response(0.5, 0.7e-6, stop=1.2e-6)
+    with pytest.raises(ValueError):
+        tables.lag_charge_ratio(times, currents, 1e-6, 0.5, 0.7e-6, (2e-6, 3e-6))
