@@ -113,13 +113,17 @@ datasheet: setup
 	$(PYTHON) doc/datasheet/plots.py $(RUN) $(if $(SKIP),--skip $(SKIP)) $(if $(COMMIT),--commit $(COMMIT))
 
 # MODEL RECORDS
-# Runs of the model too long for CI, from tables of the model bench at tt. doc/model-records.md
-# records what they read, misses too.
+# Runs of the model too long for CI, from tables of the model bench at tt, ss_hot and ff_cold.
+# doc/model-records.md records what they read, misses too.
+RECORD_CORNERS = tt ss_hot ff_cold
 model-records: netlist layout setup
 	@mkdir -p build
-	signoff sim signoff/whiteslope.toml model --corner tt --out build/model-records \
-	  > build/model-records.log 2>&1
-	$(PYTHON) benches/model_records.py build/model-records/spec/model/tt doc/model-records.md
+	for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/whiteslope.toml model --corner $$corner \
+	    --out build/model-records/$$corner > build/model-records-$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) benches/model_records.py doc/model-records.md \
+	  $(foreach corner,$(RECORD_CORNERS),build/model-records/$(corner)/spec/model/$(corner))
 
 clean:
 	rm -rf build

@@ -13,9 +13,17 @@ the corner's models and netlists (every leaf cell from its extraction), and then
 | RAMP | PHI_RST | RAMP = VTOP, then RAMP = VTOP + top step when S_RST opens (the sink current through S_RST) |
 | RAMP | PHI_RAMP, from S_RST opening | dRAMP/dt = -I_R(VCTRL, RAMP) / C_TOT(RAMP), plus the start table |
 | RAMP | PHI_SMP rises | RAMP = (C_TOT RAMP + C_INN VTGT) / (C_TOT + C_INN) + end step |
-| VCTRL | PHI_CAL | dVCTRL/dt = I_OTA(RAMP - VTGT, VCTRL) / C_VCTRL(VCTRL) |
+| I_SLOW | always | dI_SLOW/dt = (I_DC - I_SLOW) / tau, with I_DC = I_OTA(V_IN - VTGT, VCTRL) |
+| VCTRL | PHI_CAL | dVCTRL/dt = (f I_DC + (1 - f) I_SLOW) / C_VCTRL(VCTRL) |
 | VCTRL | PHI_CAL falls | VCTRL += Q_SW(VCTRL) / C_VCTRL(VCTRL) |
 | CMP | RAMP crosses VIN | CMP follows after t_d(VIN, slope) |
+
+V_IN is the held RAMP while PHI_SMP is high and VTGT otherwise, since S_SMP parks the OTA
+input at the target outside hold and calibration. The OTA's output transistor carries its half
+of a change in the input at once, while the mirror's half waits on the mirror node, whose NMOS
+gate is large against its transconductance. The share f and the time constant tau come from a
+step of the OTA copy, and I_SLOW runs through the eight hold clocks before S_CAL closes, so the
+first clocks of a phase carry less than the DC table gives.
 
 C_TOT(RAMP) = (1 - bright) C_dark(RAMP) + bright C_bright(RAMP) + 20 pF x (load - table load).
 C_CAL starts discharged, with VCTRL at VDDA. The model steps once a clock, half a clock off the
@@ -28,7 +36,8 @@ clock edges, and a comparator's crossing is interpolated inside the step.
 | model_current.txt | benches/model_current.sp | I_R against VCTRL (0 to VDDA) and RAMP (0.30 to 1.50 V): bias, switch, V-to-I, sink |
 | model_cap_vctrl.txt | benches/model_current.sp | C_CAL node with the V-to-I gate and switches, against VCTRL |
 | model_cap_dark.txt, model_cap_bright.txt | benches/model_frame.sp | C_TOT against RAMP: C_O, wire, both columns and the 258-column bank, dark and bright |
-| model_ota.txt | benches/model_ota.sp | OTA output current against OUT and INN - INP |
+| model_ota.txt | benches/model_ota.sp | OTA output current against OUT and INN - INP, from transient sweeps of OUT |
+| ota_tau, ota_fast in model_scalars.txt | benches/model_ota.sp | tau and f fitted to a 20 mV input step with OUT at VPARK, from S_CAL closing on |
 | model_charge.txt | benches/charge.sp | charge that S_CAL leaves on C_CAL a phase, at VCTRL 0.3, 0.6 and 0.9 V |
 | model_comp.txt | benches/model_comp.sp | comparator delay against input level and ramp slope |
 | model_start.txt | benches/model_ramp.sp | RAMP drop beyond I_R / C_TOT over the first 512 clocks after S_RST opens |
@@ -39,11 +48,36 @@ opens, four clocks before the counters start, for 4100 clocks in all. The open-l
 benches/model_ramp.sp runs at the VCTRL that the tables give for a ramp end of 0.4 V. Its ramp, against the model's equations, is what the bench prints as
 `model_table_check_mv`.
 
+The OTA table and the current table are transient sweeps, up and down, averaged: a DC sweep of
+either block falls back on gmin stepping at nearly every point under the HSPICE-compatible mode
+of the runs. The OTA's step is fitted from eight clocks after the step to the end of the
+record, which leaves out the gate feedthrough that the park takes during the hold. The bench
+prints the fitted lag's charge over one phase against the step run's own
+(`model_ota_phase_charge_ratio`).
+
+## Comparisons with the transistors
+
+The model bench runs, at its own corner and at loads 0.7 and 1.3, the loop bench's step
+(benches/model_loop.sp, with the lock search and benches/step.inc) and the acquire bench's run
+from a discharged C_CAL on the logic's schedule. It prints both sides of each comparison.
+
+| row | model | transistors | limit |
+|---|---|---|---|
+| model_loop_ratio | 1 - K from three ramp ends after VCTRL is set 20 mV of ramp end off its lock | the loop bench's step | 0.05 |
+| model_locked_vctrl | VCTRL after 40 phases from a discharged C_CAL | VCTRL after four phases from the searched preset | 5 mV |
+| model_acquisition | phases into the 8 mV band from a discharged C_CAL | the acquire bench's record | 1 phase |
+| model_table_check | the tables' open-loop ramp at the preset VCTRL | one frame at that VCTRL | 2 mV |
+
+The lock point of the model does not depend on its current or capacitance tables, so the lock
+match alone cannot see an error in them. A 10% error in the current table moves the locked
+VCTRL by about 20 mV. The bench also prints the lock match at both loads (`lock_match_mv`);
+the row model_match reads the match bench, at load 1.0.
+
 ## Runs
 
 | bench or target | prints |
 |---|---|
-| `model` | `cal_phases`, worst of loads 0.7, 1.0 and 1.3 from a discharged C_CAL; `dnl_lsb` over all codes |
+| `model` | `cal_phases`, worst of loads 0.7, 1.0 and 1.3 from a discharged C_CAL; `dnl_lsb` over all codes; the comparisons above |
 | `match` | `bottom_match_mv`, the model's calibrated ramp end against the transistors' at load 1.0 |
 | `logic` | `failures` of the self-checking bench of ws_ctrl around the model |
-| `make model-records` | doc/model-records.md: 300-frame locks, the ramp over all codes, a 5 mV target step |
+| `make model-records` | doc/model-records.md: 300-frame locks at tt, ss_hot and ff_cold, the ramp over all codes, a 20 mV target step, its phase ratio against the loop bench's |
