@@ -1,0 +1,58 @@
+# Model loop dynamics
+
+The model used to integrate the OTA's DC current table onto C_CAL from the first clock of each
+calibration phase. In the transistors only the output device's half of the OTA's current
+follows the input at once. The mirror's half waits on the mirror node, whose NMOS gate is large
+against its transconductance, so a 256-clock phase carries less charge than the DC table gives.
+The model's loop gain K was therefore too high, and at ff_cold the model overshot where the
+circuit does not. The lock point itself was right, because both settle where the integrated
+OTA current and the switch charge cancel, so model_match could not see it.
+
+## Fix
+
+The model now splits the OTA current into a share f that follows the input and a remainder
+that lags with time constant tau. A 20 mV input step of the OTA copy in benches/model_ota.sp,
+with OUT at VPARK, gives f and tau at each corner. The fit starts eight clocks after the step,
+when S_CAL would close, and the lag state runs through the hold. The lag's charge over one
+phase is within 0.7% of the step run's own at the three corners below.
+
+| corner | f | tau (us) | fit residual | phase charge, lag against step run |
+|---|---|---|---|---|
+| tt | 0.345 | 0.738 | 4.7% | 0.995 |
+| ss_hot | 0.366 | 0.860 | 4.9% | 0.995 |
+| ff_cold | 0.337 | 0.684 | 4.4% | 0.993 |
+
+## Before and after
+
+We ran the model bench at each corner and both loads, on the extracted layouts of every
+leaf, on the tree committed as 8ee69ff. The "before" column is the same run's tables with
+f = 1, which is the former equation, run in Icarus on those tables. The transistors' ratio
+is the loop bench's step (benches/step.inc), run by the model bench at the same corner.
+
+| corner | load | 1 - K before | 1 - K after | 1 - K transistors | locked VCTRL, model less transistors (mV) | phases into 8 mV, before / after / transistors |
+|---|---|---|---|---|---|---|
+| tt | 0.7 | 0.205 | 0.423 | 0.432 | +0.17 | 7 / 7 / 7 |
+| tt | 1.3 | 0.275 | 0.473 | 0.477 | +0.07 | 7 / 7 / 6 |
+| ss_hot | 0.7 | 0.513 | 0.656 | 0.663 | +0.24 | 7 / 6 / 6 |
+| ss_hot | 1.3 | 0.551 | 0.684 | 0.688 | +0.13 | 6 / 5 / 6 |
+| ff_cold | 0.7 | -0.216 | 0.111 | 0.115 | +0.13 | 8 / 8 / 7 |
+| ff_cold | 1.3 | -0.120 | 0.176 | 0.186 | +0.08 | 8 / 7 / 6 |
+
+The model's ratio is now within 0.011 of the transistors' at every point, against 0.15 to
+0.33 before. The acquisition record differs by one phase at most. It is the row with the
+least margin, since the model's first phases start from ramp ends of hundreds of millivolts,
+where the OTA is far from the 20 mV step that sets its lag.
+
+## OTA table from a transient
+
+The OTA table had been 28 DC sweeps of OUT, each falling back on gmin stepping under the
+HSPICE-compatible mode. It is now a transient sweep of OUT up and down at each input
+difference, averaged, as the current table is. At tt the OTA run took 13 s against 42 s, and
+the model bench's block runs 117 s against 147 s. Over OUT 0.4 to 0.9 V, where VCTRL locks at
+every corner, the two tables agree within 1.2 nA at every input difference from -0.15 to 1.2 V, and
+within 0.7% where the OTA sources fully (RAMP 0.25 V or more below the target). They differ
+by more near the rails and where the current crosses zero above 1.2 V, where the mirror node
+lags even the slow sweep, and only the first acquisition phases go there. With f = 1 on the
+new tables the model's locked ramp end moved by 0.0002 mV, its locked VCTRL by less than
+1 uV, its ramp ends during acquisition by 6.6 mV at most (of swings up to 2.5 V) and its
+phases into the band not at all (tt, loads 0.7 and 1.3).
