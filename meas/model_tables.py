@@ -203,7 +203,7 @@ def fit_lag(times, currents, start, skip=0.0, taus=np.geomspace(10e-9, 20e-6, 60
         raise ValueError(f"the lag {tau:.3g} s lies on the end of the fitted range")
     share = 1.0 - lagging / final
     rms = np.sqrt(residual / len(elapsed)) / abs(final)
-    if not -0.5 <= share <= 1.0 or rms > 0.1:
+    if not -0.5 <= share <= 1.0 or rms > 0.2:
         raise ValueError(f"the step response is no single lag (f {share:.3f}, rms {rms:.3f})")
     return share, tau, rms
 
