@@ -14,18 +14,25 @@ The model now splits the OTA current into a share f that follows the input and a
 that lags with time constant tau. A 20 mV input step of the OTA copy in benches/model_ota.sp,
 with OUT at VPARK, gives f and tau at each corner. The fit starts eight clocks after the step,
 when S_CAL would close, and the lag state runs through the hold. The lag's charge over one
-phase is within 0.7% of the step run's own at the three corners below.
+phase is within 0.7% of the step run's own at every corner.
 
 | corner | f | tau (us) | fit residual | phase charge, lag against step run |
 |---|---|---|---|---|
 | tt | 0.345 | 0.738 | 4.7% | 0.995 |
+| ss_cold | 0.359 | 0.693 | 4.9% | 0.994 |
 | ss_hot | 0.366 | 0.860 | 4.9% | 0.995 |
 | ff_cold | 0.337 | 0.684 | 4.4% | 0.993 |
+| ff_hot | 0.365 | 0.828 | 5.0% | 0.996 |
+
+The residual is mostly a faster second pole in the first 200 ns after the step. With the OTA
+tail at a quarter of its current, the mirror slows to tau = 1.9 us and the residual grows to
+15%, still with the phase charge within 1.4%, so the fit refuses a residual above 20% only.
 
 ## Before and after
 
 We ran the model bench at each corner and both loads, on the extracted layouts of every
-leaf, on the tree committed as 8ee69ff. The "before" column is the same run's tables with
+leaf, on the tree committed as 8ee69ff (tt, ss_hot, ff_cold) and as 2f4871c (ss_cold,
+ff_hot), which differs only in the lag fit's residual bound. The "before" column is the same run's tables with
 f = 1, which is the former equation, run in Icarus on those tables. The transistors' ratio
 is the loop bench's step (benches/step.inc), run by the model bench at the same corner.
 
@@ -37,8 +44,12 @@ is the loop bench's step (benches/step.inc), run by the model bench at the same 
 | ss_hot | 1.3 | 0.551 | 0.684 | 0.688 | +0.13 | 6 / 5 / 6 |
 | ff_cold | 0.7 | -0.216 | 0.111 | 0.115 | +0.13 | 8 / 8 / 7 |
 | ff_cold | 1.3 | -0.120 | 0.176 | 0.186 | +0.08 | 8 / 7 / 6 |
+| ss_cold | 0.7 | 0.411 | 0.564 | 0.570 | +0.15 | 7 / 6 / 7 |
+| ss_cold | 1.3 | 0.460 | 0.598 | 0.603 | +0.03 | 7 / 7 / 7 |
+| ff_hot | 0.7 | 0.111 | 0.367 | 0.382 | +0.23 | 8 / 7 / 7 |
+| ff_hot | 1.3 | 0.190 | 0.422 | 0.429 | +0.14 | 8 / 7 / 7 |
 
-The model's ratio is now within 0.011 of the transistors' at every point, against 0.15 to
+The model's ratio is now within 0.015 of the transistors' at every point, against 0.14 to
 0.33 before. The acquisition record differs by one phase at most. It is the row with the
 least margin, since the model's first phases start from ramp ends of hundreds of millivolts,
 where the OTA is far from the 20 mV step that sets its lag.
