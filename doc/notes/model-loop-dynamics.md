@@ -25,15 +25,15 @@ phase is within 0.7% of the step run's own at every corner.
 | ff_hot | 0.365 | 0.828 | 5.0% | 0.996 |
 
 The residual is mostly a faster second pole in the first 200 ns after the step. With the OTA
-tail at a quarter of its current, the mirror slows to tau = 1.9 us and the residual grows to
+tail at a quarter of its current (the planted bias_diode_units fault, tt), the mirror slows to tau = 1.9 us and the residual grows to
 15%, still with the phase charge within 1.4%, so the fit refuses a residual above 20% only.
 
 ## Before and after
 
 We ran the model bench at each corner and both loads, on the extracted layouts of every
 leaf, on the tree committed as 8ee69ff (tt, ss_hot, ff_cold) and as 2f4871c (ss_cold,
-ff_hot), which differs only in the lag fit's residual bound. The "before" column is the same run's tables with
-f = 1, which is the former equation, run in Icarus on those tables. The transistors' ratio
+ff_hot), which differs only in the lag fit's residual bound. The "before" column is the
+former equation (f = 1) run in Icarus on the same run's tables. The transistors' ratio
 is the loop bench's step (benches/step.inc), run by the model bench at the same corner.
 
 | corner | load | 1 - K before | 1 - K after | 1 - K transistors | locked VCTRL, model less transistors (mV) | phases into 8 mV, before / after / transistors |
