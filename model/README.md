@@ -19,11 +19,12 @@ the corner's models and netlists (every leaf cell from its extraction), and then
 | CMP | RAMP crosses VIN | CMP follows after t_d(VIN, slope) |
 
 V_IN is the held RAMP while PHI_SMP is high and VTGT otherwise, since S_SMP parks the OTA
-input at the target outside hold and calibration. The OTA's output transistor carries its half
-of a change in the input at once, while the mirror's half waits on the mirror node, whose NMOS
-gate is large against its transconductance. The share f and the time constant tau come from a
-step of the OTA copy, and I_SLOW runs through the eight hold clocks before S_CAL closes, so the
-first clocks of a phase carry less than the DC table gives.
+input at the target outside hold and calibration. Part of the OTA's response to a change in
+its input, through the output transistor, comes at once. The rest waits on the mirror node,
+whose NMOS gate is large against its transconductance. The share f (0.34 to 0.37) and the
+time constant tau (0.68 to 0.86 us) come from a step of the OTA copy at each corner, and
+I_SLOW runs through the eight hold clocks before S_CAL closes, so the first clocks of a phase
+carry less than the DC table gives.
 
 C_TOT(RAMP) = (1 - bright) C_dark(RAMP) + bright C_bright(RAMP) + 20 pF x (load - table load).
 C_CAL starts discharged, with VCTRL at VDDA. The model steps once a clock, half a clock off the
@@ -45,8 +46,8 @@ clock edges, and a comparator's crossing is interpolated inside the step.
 
 PHI_RAMP joins the sink to RAMP from the start of reset, so the ramp falls from the moment S_RST
 opens, four clocks before the counters start, for 4100 clocks in all. The open-loop frame of
-benches/model_ramp.sp runs at the VCTRL that the tables give for a ramp end of 0.4 V. Its ramp, against the model's equations, is what the bench prints as
-`model_table_check_mv`.
+benches/model_ramp.sp runs at the VCTRL that the tables give for a ramp end of 0.4 V. Its
+ramp, against the model's equations, is what the bench prints as `model_table_check_mv`.
 
 The OTA table and the current table are transient sweeps, up and down, averaged: a DC sweep of
 either block falls back on gmin stepping at nearly every point under the HSPICE-compatible mode
