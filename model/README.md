@@ -22,7 +22,8 @@ V_IN is the held RAMP while PHI_SMP is high and VTGT otherwise, since S_SMP park
 input at the target outside hold and calibration. Part of the OTA's response to a change in
 its input, through the output transistor, comes at once. The rest waits on the mirror node,
 whose NMOS gate is large against its transconductance. The share f (0.34 to 0.37) and the
-time constant tau (0.68 to 0.86 us) come from a step of the OTA copy at each corner, and
+time constant tau (0.68 to 0.86 us, extracted OTA, model bench runs at the five corners listed
+in the note "Model loop dynamics") come from a step of the OTA copy at each corner, and
 I_SLOW runs through the eight hold clocks before S_CAL closes, so the first clocks of a phase
 carry less than the DC table gives.
 
