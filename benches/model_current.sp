@@ -26,7 +26,7 @@ xccal VCTRL VDDA ws_ccal
 xvi VDDA VCTRL IIN ws_vi
 xsink VDDA 0 VBP VBC IIN SINK VCG VCG ws_sink
 vforce VCTRL 0 dc 0.6 ac 1 pwl(0 0 {sweep_time} {vdd} {2 * sweep_time} 0)
-.param sweep_time = 1m
+.param sweep_time = 0.5m
 vprobe RAMP 0 dc 0.9
 
 .control
@@ -46,7 +46,7 @@ op
 save i(vprobe) v(vctrl)
 foreach level $ramp_levels
   alter vprobe dc = $level
-  tran 1u 2m 0 1u
+  tran 1u 1m 0 1u
   let sink_current = -i(vprobe)
   let vctrl_level = v(vctrl)
   wrdata current_table.txt vctrl_level sink_current

@@ -67,3 +67,24 @@ lags even the slow sweep, and only the first acquisition phases go there. With f
 new tables the model's locked ramp end moved by 0.0002 mV, its locked VCTRL by less than
 1 uV, its ramp ends during acquisition by 6.6 mV at most (of swings up to 2.5 V) and its
 phases into the band not at all (tt, loads 0.7 and 1.3).
+
+## Current table in half the time
+
+After the runs above, the current table's VCTRL sweep was shortened from 1 ms each way to
+0.5 ms, with the same 1 us step. The model bench at ss_hot and ff_cold (extracted layouts,
+tree of 1b24ce8 with the shorter sweep) read the same figures within noise, and the current
+run took 28 s against 50 s at ss_hot.
+
+| corner | figure | 1 ms sweep | 0.5 ms sweep |
+|---|---|---|---|
+| ss_hot | model_table_check_mv | 0.790 | 0.785 |
+| ss_hot | loop_ratio_difference | -0.0073 | -0.0072 |
+| ss_hot | vctrl_difference_mv | 0.244 | 0.241 |
+| ss_hot | dnl_lsb | 0.04631 | 0.04632 |
+| ff_cold | model_table_check_mv | 0.723 | 0.705 |
+| ff_cold | loop_ratio_model_070 | 0.1106 | 0.1098 |
+| ff_cold | dnl_lsb | 0.04599 | 0.04693 |
+
+Near the lock (VCTRL 0.4 to 0.6 V) the two tables differ by under 70 ppm for RAMP at 0.45 V
+and above. The model's locked VCTRL moved by 10 uV at most, and cal_phases and the acquisition
+phases did not move.
