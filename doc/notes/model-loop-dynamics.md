@@ -85,6 +85,6 @@ run took 28 s against 50 s at ss_hot.
 | ff_cold | loop_ratio_model_070 | 0.1106 | 0.1098 |
 | ff_cold | dnl_lsb | 0.04599 | 0.04693 |
 
-At ss_hot, near the lock (VCTRL 0.4 to 0.6 V), the two tables differ by under 70 ppm for RAMP at 0.45 V
-and above. The model's locked VCTRL moved by 10 uV at most, and cal_phases and the acquisition
-phases did not move.
+At ss_hot, near the lock (VCTRL 0.4 to 0.6 V), the two tables differ by under 70 ppm for
+RAMP at 0.45 V and above. The model's locked VCTRL moved by 10 uV at most, and cal_phases and
+the acquisition phases did not move.
