@@ -14,7 +14,8 @@ TOP = "ws_ctrl_logic_tb"
 FAILURES = re.compile(r"^failures = (\S*)$", re.MULTILINE)
 COMPLETE = re.compile(r"^logic bench complete: \d+ frames$", re.MULTILINE)
 TIME_OUT = re.compile(r"^FAIL at \S+ ns: time-out$", re.MULTILINE)
-SHOWN = ("FAIL", "frame ", "settled", "even span", "odd span", "logic bench complete")
+SHOWN = ("FAIL", "frame ", "settled", "even span", "odd span", "idle from", "reset in idle",
+         "logic bench complete")
 
 
 class LogicBenchError(RuntimeError):

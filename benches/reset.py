@@ -1,4 +1,4 @@
-"""Icarus reset test of ws_ctrl with acq low and high; prints the unknown output bits of both runs."""
+"""Icarus reset test of ws_ctrl with acq and enable low and high; prints the unknown output bits of every run."""
 
 import argparse
 import os
@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ["ws_gray_counter.sv", "ws_sync.sv", "ws_seq.sv", "ws_ctrl.sv"]
 TESTBENCH = ROOT / "tb" / "ws_ctrl_reset.sv"
 UNKNOWN = re.compile(r"^unknown output bits: (\d+)$", re.MULTILINE)
-PULSES = re.compile(r"^acq \d: \d+ clock edges checked, (\d+) code_valid pulses$", re.MULTILINE)
+PULSES = re.compile(r"^acq \d enable \d: \d+ clock edges checked, (\d+) code_valid pulses, "
+                    r"(\d+) idle clocks$", re.MULTILINE)
 
 
 class ResetTestError(RuntimeError):
@@ -33,27 +34,36 @@ def compile_test(rtl_folder, folder):
     return program
 
 
-def read_run(text, acq):
-    """Unknown output bits of one run, from its vvp output."""
+def read_run(text, acq, enable=1):
+    """Unknown output bits of one run, from its vvp output.
+
+    A run with enable low must end in idle, and one with enable high must never idle.
+    """
+    name = f"acq {acq} enable {enable}"
     if "reset test complete" not in text:
-        raise ResetTestError(f"acq {acq}: the test did not reach its end")
+        raise ResetTestError(f"{name}: the test did not reach its end")
     counts = UNKNOWN.findall(text)
-    pulses = PULSES.findall(text)
-    if len(counts) != 1 or len(pulses) != 1:
-        raise ResetTestError(f"acq {acq}: cannot read the test's summary")
-    if int(pulses[0]) == 0:
-        raise ResetTestError(f"acq {acq}: no frame ended after the reset")
+    summaries = PULSES.findall(text)
+    if len(counts) != 1 or len(summaries) != 1:
+        raise ResetTestError(f"{name}: cannot read the test's summary")
+    pulses, idle_clocks = (int(value) for value in summaries[0])
+    if pulses == 0:
+        raise ResetTestError(f"{name}: no frame ended after the reset")
+    if enable and idle_clocks:
+        raise ResetTestError(f"{name}: {idle_clocks} idle clocks with enable high")
+    if not enable and not idle_clocks:
+        raise ResetTestError(f"{name}: no idle with enable low")
     return int(counts[0])
 
 
-def run_test(program, folder, acq):
-    log = folder / f"reset_acq{acq}.log"
-    result = subprocess.run(["vvp", "-n", str(program), f"+acq={acq}"], capture_output=True,
-                            text=True)
+def run_test(program, folder, acq, enable=1):
+    log = folder / f"reset_acq{acq}_enable{enable}.log"
+    result = subprocess.run(["vvp", "-n", str(program), f"+acq={acq}", f"+enable={enable}"],
+                            capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ResetTestError(f"vvp exited with {result.returncode}, see {log}")
-    return read_run(result.stdout, acq)
+    return read_run(result.stdout, acq, enable)
 
 
 def main(argv):
@@ -68,9 +78,10 @@ def main(argv):
         program = compile_test(arguments.rtl, folder)
         total = 0
         for acq in (0, 1):
-            count = run_test(program, folder, acq)
-            print(f"acq {acq}: {count} unknown output bits")
-            total += count
+            for enable in (1, 0):
+                count = run_test(program, folder, acq, enable)
+                print(f"acq {acq} enable {enable}: {count} unknown output bits")
+                total += count
     print(f"unknown_outputs = {total}")
 
 

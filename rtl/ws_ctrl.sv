@@ -4,16 +4,19 @@ module ws_ctrl #(
     parameter int N_GAP  = 4,
     parameter int N_RAMP = 4096,
     parameter int N_HOLD = 8,
-    parameter int N_CAL  = 256
+    parameter int N_CAL  = 256,
+    parameter int N_WAKE = 256
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        acq,
+    input  logic        enable = 1'b1,  // low: idle after this frame
     input  logic [1:0]  cmp,
     output logic        phi_rst,
     output logic        phi_ramp,
     output logic        phi_smp,
     output logic        phi_cal,
+    output logic        phi_idle,    // OTA and comparators off
     output logic [11:0] code0,       // even column, raw Gray
     output logic [11:0] code1,       // odd column, raw Gray
     output logic        code_valid
@@ -37,6 +40,16 @@ module ws_ctrl #(
 
   always_ff @(posedge clk) acq_history <= {acq_history[2:0], acq};
 
+  // ENABLE SYNCHRONISER
+  logic enable_sync;
+
+  ws_sync #(.WIDTH(1)) enable_synchroniser (
+      .clk     (clk),
+      .rst_n   (rst_sync_n),
+      .async_in(enable),
+      .sync_out(enable_sync)
+  );
+
   // SEQUENCER
   logic ramp_start;
   logic ramp_end;
@@ -46,15 +59,18 @@ module ws_ctrl #(
       .N_GAP (N_GAP),
       .N_RAMP(N_RAMP),
       .N_HOLD(N_HOLD),
-      .N_CAL (N_CAL)
+      .N_CAL (N_CAL),
+      .N_WAKE(N_WAKE)
   ) sequencer (
       .clk       (clk),
       .rst_n     (rst_sync_n),
       .acquire   (|acq_history),
+      .enable    (enable_sync),
       .phi_rst   (phi_rst),
       .phi_ramp  (phi_ramp),
       .phi_smp   (phi_smp),
       .phi_cal   (phi_cal),
+      .phi_idle  (phi_idle),
       .ramp_start(ramp_start),
       .ramp_end  (ramp_end)
   );
@@ -88,15 +104,15 @@ module ws_ctrl #(
   // COLUMN COUNTERS
   logic [11:0] count0;
   logic [11:0] count1;
-  logic [1:0]  enable;
+  logic [1:0]  count_enable;
 
-  assign enable = {2{counting && !ramp_end}} & cmp_sync & ~flipped;
+  assign count_enable = {2{counting && !ramp_end}} & cmp_sync & ~flipped;
 
   ws_gray_counter #(.INV(1'b0)) counter_even (
       .clk   (clk),
       .rst_n (rst_sync_n),
       .clear (ramp_start),
-      .enable(enable[0]),
+      .enable(count_enable[0]),
       .state (count0)
   );
 
@@ -104,7 +120,7 @@ module ws_ctrl #(
       .clk   (clk),
       .rst_n (rst_sync_n),
       .clear (ramp_start),
-      .enable(enable[1]),
+      .enable(count_enable[1]),
       .state (count1)
   );
 

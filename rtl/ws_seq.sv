@@ -1,10 +1,11 @@
-// Frame sequencer: reset, ramp, hold and calibration phases with the acquisition schedule.
+// Frame sequencer: reset, ramp, hold and calibration phases with the acquisition schedule and idle.
 module ws_seq #(
     parameter int N_RST  = 256,
     parameter int N_GAP  = 4,
     parameter int N_RAMP = 4096,
     parameter int N_HOLD = 8,
     parameter int N_CAL  = 256,
+    parameter int N_WAKE = 256,
     parameter int N_ACQ  = 7,
     // acquisition phases, the first in the lowest bits, each at most 1.8 times shorter than
     // the one before
@@ -14,15 +15,17 @@ module ws_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic acquire,     // sampled on the first clock after reset
+    input  logic enable,      // synchronised; sampled at the end of each frame
     output logic phi_rst,
     output logic phi_ramp,
     output logic phi_smp,
     output logic phi_cal,
+    output logic phi_idle,    // OTA and comparators off
     output logic ramp_start,  // one clock before the first ramp clock
     output logic ramp_end     // one clock after the last ramp clock
 );
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     START,
     RESET,
     GAP_RESET,
@@ -30,7 +33,9 @@ module ws_seq #(
     GAP_RAMP,
     HOLD,
     CAL,
-    GAP_CAL
+    GAP_CAL,
+    IDLE,
+    WAKE
   } phase_t;
 
   phase_t      phase;
@@ -97,6 +102,24 @@ module ws_seq #(
         end
         GAP_CAL:
         if (timer == 0) begin
+          if (enable) begin
+            phase <= RESET;
+            timer <= 14'(N_RST - 1);
+          end else begin
+            phase <= IDLE;
+          end
+        end
+
+        // An idle keeps the acquisition schedule where it was, and frames resume on the
+        // held lock. The wake phase holds the reset levels while the OTA and the
+        // comparators come back, ahead of a reset of the usual length.
+        IDLE:
+        if (enable) begin
+          phase <= WAKE;
+          timer <= 14'(N_WAKE - 1);
+        end
+        WAKE:
+        if (timer == 0) begin
           phase <= RESET;
           timer <= 14'(N_RST - 1);
         end
@@ -109,18 +132,22 @@ module ws_seq #(
   // phi_ramp joins the sink to RAMP from the start of reset, so that the sink current runs
   // through S_RST and the ramp starts at full slope when S_RST opens; counting starts after
   // the gap, clear of that edge. The OTA input stays on RAMP through the gap after
-  // calibration, so that it is still at rest while S_CAL opens.
+  // calibration, so that it is still at rest while S_CAL opens. Idle and wake hold RAMP at
+  // VTOP with the sink steered into VDDA, as between frames, and S_PARK keeps OTA_OUT on
+  // VCTRL with S_CAL open.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phi_rst  <= 1'b0;
       phi_ramp <= 1'b0;
       phi_smp  <= 1'b0;
       phi_cal  <= 1'b0;
+      phi_idle <= 1'b0;
     end else begin
-      phi_rst  <= phase == RESET;
+      phi_rst  <= phase == RESET || phase == IDLE || phase == WAKE;
       phi_ramp <= phase == RESET || phase == GAP_RESET || phase == RAMP;
       phi_smp  <= phase == HOLD || phase == CAL || phase == GAP_CAL;
       phi_cal  <= phase == CAL;
+      phi_idle <= phase == IDLE;
     end
   end
 

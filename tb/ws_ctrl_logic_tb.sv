@@ -5,6 +5,9 @@ module ws_ctrl_logic_tb;
   localparam realtime HALF_PERIOD = 2.77778;            // 180 MHz
   localparam int      N_RST = 256;
   localparam int      N_CAL = 256;
+  localparam int      N_WAKE = 256;
+  localparam int      N_GAP = 4;
+  localparam int      IDLE_CLOCKS = 3000;               // idle length of each case
   localparam int      FULL_SCALE = 4095;
   localparam int      RECORD_LENGTH = 4200;             // RAMP events from reset to ramp end
   localparam real     CALIBRATED_SLOPE = 1.0 / 22.756e-6;  // V/s, as the column model takes it
@@ -33,8 +36,9 @@ module ws_ctrl_logic_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        acq = 1'b1;
+  logic        enable = 1'b1;
   logic [1:0]  cmp;
-  logic        phi_rst, phi_ramp, phi_smp, phi_cal, code_valid;
+  logic        phi_rst, phi_ramp, phi_smp, phi_cal, phi_idle, code_valid;
   logic [11:0] code0, code1;
 
   ws_ctrl control (.*);
@@ -99,7 +103,8 @@ module ws_ctrl_logic_tb;
   realtime first_edge;                                 // first counting clock
   realtime clock_period = 0.0;
 
-  always @(posedge phi_rst) begin
+  // A reset starts as the sink joins RAMP, which after idle is well after S_RST closed.
+  always @(posedge phi_ramp) begin
     samples   = 0;
     recording = 1'b1;
   end
@@ -214,7 +219,7 @@ module ws_ctrl_logic_tb;
       end
     end
 
-  always @(posedge phi_rst) complement_broken = 1'b0;
+  always @(posedge phi_ramp) complement_broken = 1'b0;
 
   // CALIBRATION PHASES AND RAMP ENDS
   int  cal_clocks = 0;
@@ -284,7 +289,7 @@ module ws_ctrl_logic_tb;
   endtask
 
   task automatic run_frame(input real even_level, input real odd_level);
-    @(posedge phi_rst);
+    @(posedge phi_ramp);
     codes_seen = 1'b0;
     apply_levels(even_level, odd_level);
     @(negedge phi_cal);
@@ -337,6 +342,127 @@ module ws_ctrl_logic_tb;
         fail($sformatf("calibration phase %0d after %s has %0d clocks, expected %0d", index,
                        after, cal_lengths[index], wanted));
     end
+  endtask
+
+  // IDLE LEVELS
+  // S_RST holds RAMP at VTOP with the sink dumped, S_SMP and S_CAL open, and no codes.
+  int idle_clocks = 0;
+
+  always @(negedge clk)
+    if (rst_n && phi_idle) begin
+      idle_clocks++;
+      if (!phi_rst || phi_ramp || phi_smp || phi_cal)
+        fail($sformatf("idle levels rst %b ramp %b smp %b cal %b", phi_rst, phi_ramp, phi_smp,
+                       phi_cal));
+      if (code_valid) fail("code_valid in idle");
+    end
+
+  // WAKE
+  // From the fall of phi_idle, S_RST stays closed for the wake and the reset, and the sink
+  // joins RAMP for the last N_RST clocks of it.
+  int wake_clocks = -1;
+  int sink_clocks = 0;
+
+  always @(posedge clk) begin
+    if (wake_clocks >= 0) begin
+      if (phi_rst) begin
+        wake_clocks++;
+        if (phi_ramp) sink_clocks++;
+      end else begin
+        if (wake_clocks != N_WAKE + N_RST || sink_clocks != N_RST)
+          fail($sformatf("S_RST closed %0d clocks after idle, the sink on RAMP %0d, expected %0d and %0d",
+                         wake_clocks, sink_clocks, N_WAKE + N_RST, N_RST));
+        wake_clocks = -1;
+      end
+    end
+  end
+
+  always @(negedge phi_idle) begin
+    wake_clocks = rst_n ? 0 : -1;
+    sink_clocks = 0;
+  end
+
+  // IDLE CASES
+  // enable falls in one phase of a locked frame. The frame must end with its codes and its
+  // calibration phase, then idle. enable rises again after IDLE_CLOCKS, and the frames after
+  // it must run on the held lock with normal calibration phases.
+  typedef enum {IN_RESET, IN_RAMP, IN_HOLD, IN_CAL} drop_t;
+
+  task automatic drop_enable(input drop_t where);
+    @(posedge phi_ramp);
+    case (where)
+      IN_RESET: repeat (20) @(posedge clk);
+      IN_RAMP: begin
+        @(negedge phi_rst);
+        repeat (1000) @(posedge clk);
+      end
+      IN_HOLD: begin
+        @(posedge phi_smp);
+        repeat (2) @(posedge clk);
+      end
+      IN_CAL: begin
+        @(posedge phi_cal);
+        repeat (100) @(posedge clk);
+      end
+    endcase
+    #1 enable = 1'b0;
+  endtask
+
+  task automatic enter_idle(input string name);
+    int waited;
+    waited = 0;
+    while (!phi_idle && waited < N_GAP + 8) begin
+      @(posedge clk);
+      waited++;
+    end
+    if (!phi_idle) fail($sformatf("%s: no idle after the frame", name));
+    else if (waited < N_GAP) fail($sformatf("%s: idle %0d clocks after S_CAL opened", name, waited));
+  endtask
+
+  task automatic stay_idle(input string name);
+    real vctrl_before;
+    vctrl_before = vctrl;
+    idle_clocks = 0;
+    repeat (IDLE_CLOCKS) @(posedge clk);
+    if (idle_clocks < IDLE_CLOCKS - 1)
+      fail($sformatf("%s: %0d idle clocks of %0d", name, idle_clocks, IDLE_CLOCKS));
+    if (1000.0 * (vctrl - vctrl_before) > VCTRL_BOUND_MV
+        || 1000.0 * (vctrl_before - vctrl) > VCTRL_BOUND_MV)
+      fail($sformatf("%s: VCTRL moved %+.4f mV in idle", name, 1000.0 * (vctrl - vctrl_before)));
+  endtask
+
+  task automatic leave_idle(input string name);
+    #1 enable = 1'b1;
+    // two synchroniser stages, the state change and the output register
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    if (phi_idle) fail($sformatf("%s: still idle four clocks after enable rose", name));
+  endtask
+
+  task automatic resume(input string name);
+    cal_lengths.delete();
+    repeat (2) begin
+      run_locked_frame(DARK, DARK);
+      check_lock_kept();
+    end
+    check_phases(0, name);
+    if (cal_lengths.size() != 2) fail($sformatf("%s: %0d calibration phases in two frames", name,
+                                                 cal_lengths.size()));
+  endtask
+
+  task automatic idle_case(input drop_t where);
+    string name;
+    name = $sformatf("idle from %s", where.name());
+    fork
+      run_locked_frame(DARK, DARK);
+      drop_enable(where);
+    join
+    check_lock_kept();
+    enter_idle(name);
+    stay_idle(name);
+    leave_idle(name);
+    resume(name);
+    $display("%s: frames resumed, ramp end %+.4f mV", name, end_mv);
   endtask
 
   // RUN
@@ -415,6 +541,54 @@ module ws_ctrl_logic_tb;
     rst_n = 1'b1;
     repeat (3) run_locked_frame(DARK, DARK);
     check_phases(0, "a warm reset");
+    keep_reference();
+
+    // IDLE FROM EACH PHASE
+    idle_case(IN_RESET);
+    idle_case(IN_RAMP);
+    idle_case(IN_HOLD);
+    idle_case(IN_CAL);
+
+    // ENABLE LOW FOR LESS THAN A FRAME
+    // It falls in the ramp and rises in the hold, before the frame ends: no idle.
+    fork
+      run_locked_frame(DARK, DARK);
+      begin
+        drop_enable(IN_RAMP);
+        @(posedge phi_smp);
+        #1 enable = 1'b1;
+      end
+    join
+    idle_clocks = 0;
+    run_locked_frame(DARK, DARK);
+    check_lock_kept();
+    if (idle_clocks != 0) fail($sformatf("enable low within a frame gave %0d idle clocks", idle_clocks));
+
+    // RESET DURING IDLE
+    // A warm reset with enable still low runs one frame and idles again.
+    fork
+      run_locked_frame(DARK, DARK);
+      drop_enable(IN_RAMP);
+    join
+    enter_idle("reset in idle");
+    repeat (500) @(posedge clk);
+    #1;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    if (phi_idle !== 1'b0) fail("phi_idle not cleared by the reset");
+    repeat (8) @(posedge clk);
+    #1;
+    cal_lengths.delete();
+    rst_n = 1'b1;
+    run_locked_frame(DARK, DARK);
+    check_lock_kept();
+    check_phases(0, "a reset in idle");
+    enter_idle("reset in idle");
+    stay_idle("reset in idle");
+    leave_idle("reset in idle");
+    resume("reset in idle");
+    $display("reset in idle: frames resumed, ramp end %+.4f mV", end_mv);
 
     $display("logic bench complete: %0d frames", frame);
     $display("failures = %0d", failures);
@@ -422,9 +596,9 @@ module ws_ctrl_logic_tb;
   end
 
   // TIME-OUT
-  // The run needs about 30 frames; 2 ms of simulated time is 80 normal frames.
+  // The run needs about 50 frames and five idles; 3 ms of simulated time is 120 normal frames.
   initial begin
-    #2ms;
+    #3ms;
     fail("time-out");
     $display("failures = %0d", failures);
     $finish;

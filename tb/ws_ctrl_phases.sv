@@ -8,8 +8,9 @@ module ws_ctrl_phases;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        acq = 1'b1;
+  logic        enable = 1'b1;
   logic [1:0]  cmp = 2'b11;
-  logic        phi_rst, phi_ramp, phi_smp, phi_cal, code_valid;
+  logic        phi_rst, phi_ramp, phi_smp, phi_cal, phi_idle, code_valid;
   logic [11:0] code0, code1;
 
   ws_ctrl control (.*);

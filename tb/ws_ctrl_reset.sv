@@ -1,4 +1,4 @@
-// Reset test of ws_ctrl: every output bit must be known from the fourth clock of reset on.
+// Reset test of ws_ctrl: every output bit must be known from the fourth clock of reset on, enable high or low.
 `timescale 1ns / 100fs
 module ws_ctrl_reset;
 
@@ -17,8 +17,9 @@ module ws_ctrl_reset;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        acq = 1'b0;
+  logic        enable = 1'b1;
   logic [1:0]  cmp = 2'b11;
-  logic        phi_rst, phi_ramp, phi_smp, phi_cal, code_valid;
+  logic        phi_rst, phi_ramp, phi_smp, phi_cal, phi_idle, code_valid;
   logic [11:0] code0, code1;
 
   ws_ctrl #(
@@ -32,17 +33,18 @@ module ws_ctrl_reset;
   always #HALF_PERIOD clk = ~clk;
 
   // OUTPUT WATCH
-  logic [28:0] outputs;
+  logic [29:0] outputs;
   bit          checking = 1'b0;
   int          unknown_bits = 0;
   int          edges = 0;
   int          code_valid_pulses = 0;
+  int          idle_clocks = 0;
 
-  assign outputs = {phi_rst, phi_ramp, phi_smp, phi_cal, code_valid, code1, code0};
+  assign outputs = {phi_rst, phi_ramp, phi_smp, phi_cal, phi_idle, code_valid, code1, code0};
 
-  function automatic int count_unknown(input logic [28:0] value);
+  function automatic int count_unknown(input logic [29:0] value);
     int count = 0;
-    for (int index = 0; index < 29; index++) if ($isunknown(value[index])) count++;
+    for (int index = 0; index < 30; index++) if ($isunknown(value[index])) count++;
     return count;
   endfunction
 
@@ -58,6 +60,7 @@ module ws_ctrl_reset;
   end
 
   always @(posedge code_valid) code_valid_pulses++;
+  always @(posedge clk) if (phi_idle === 1'b1) idle_clocks++;
 
   // COMPARATORS
   // The even column flips early in the ramp and the odd one late, so both counters run.
@@ -69,6 +72,10 @@ module ws_ctrl_reset;
     cmp[1] = !(ramp_clock > 3000);
   end
 
+  // ENABLE
+  // With +enable=0 the input is low from time zero and stays low, so that the sequencer runs
+  // one frame and then idles. The run then ends in idle.
+
   // RESET AND RUN
   // rst_n is low from time zero, as from a power-on reset. A reset asserted over clocked
   // unknown state would hide a missing reset, because Icarus takes the else branch of an
@@ -77,6 +84,7 @@ module ws_ctrl_reset;
 
   initial begin
     if (!$value$plusargs("acq=%d", acq)) $fatal(1, "no +acq=0 or +acq=1 given");
+    if (!$value$plusargs("enable=%d", enable)) $fatal(1, "no +enable=0 or +enable=1 given");
     run_clocks = 2 * FRAME + (acq ? FIRST_ACQUISITION - N_CAL : 0);
 
     repeat (SETTLE_CLOCKS) @(posedge clk);
@@ -87,8 +95,8 @@ module ws_ctrl_reset;
     repeat (run_clocks) @(posedge clk);
     @(negedge clk);
 
-    $display("acq %0d: %0d clock edges checked, %0d code_valid pulses", acq, edges,
-             code_valid_pulses);
+    $display("acq %0d enable %0d: %0d clock edges checked, %0d code_valid pulses, %0d idle clocks",
+             acq, enable, edges, code_valid_pulses, idle_clocks);
     $display("unknown output bits: %0d", unknown_bits);
     $display("reset test complete");
     $finish;

@@ -8,8 +8,9 @@ module ws_ctrl_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        acq = 1'b0;
+  logic        enable = 1'b1;
   logic [1:0]  cmp = 2'b11;
-  logic        phi_rst, phi_ramp, phi_smp, phi_cal, code_valid;
+  logic        phi_rst, phi_ramp, phi_smp, phi_cal, phi_idle, code_valid;
   logic [11:0] code0, code1;
   int          failures = 0;
 
@@ -61,9 +62,21 @@ module ws_ctrl_tb;
   always @(negedge clk) begin
     if (rst_n && phi_rst && phi_cal) fail("S_RST and S_CAL closed together");
     if (rst_n && phi_ramp && phi_smp) fail("sink on RAMP while it is held");
-    if (rst_n && phi_rst && !phi_ramp) fail("reset without the sink on RAMP");
+    if (rst_n && phi_idle && !(phi_rst && !phi_ramp && !phi_smp && !phi_cal))
+      fail("idle levels other than S_RST closed and the sink dumped");
     if (rst_n && phi_rst && phi_smp) fail("S_SMP closed during reset");
     if (rst_n && phi_cal && !phi_smp) fail("calibration without S_SMP");
+  end
+
+  // The sink joins RAMP exactly one reset length before S_RST opens, after idle too.
+  localparam int N_RST = 256;
+  int  sink_clocks = 0;
+  logic reset_before = 1'b0;
+  always @(posedge clk) begin
+    if (rst_n && reset_before && !phi_rst && sink_clocks != N_RST)
+      fail($sformatf("sink on RAMP %0d clocks before S_RST opened", sink_clocks));
+    sink_clocks  = phi_rst && phi_ramp ? sink_clocks + 1 : 0;
+    reset_before = phi_rst;
   end
 
   // Drive the comparators from the ramp clock: each column flips at its own clock.
@@ -145,6 +158,27 @@ module ws_ctrl_tb;
     @(negedge clk);
     if (cal_lengths.size() == 0 || cal_lengths[0] != N_CAL)
       fail($sformatf("warm reset ran a %0d-clock calibration phase", cal_lengths.size() ? cal_lengths[0] : -1));
+
+    // IDLE AFTER THE FRAME, THEN FRAMES ON THE HELD LOCK
+    next_codes(even, odd);
+    #1 enable = 1'b0;
+    @(negedge phi_cal);
+    repeat (5 + 1) @(posedge clk);
+    @(negedge clk);
+    if (!phi_idle) fail("no idle after the frame in which enable fell");
+    cal_lengths.delete();
+    repeat (2000) @(posedge clk);
+    if (!phi_idle || code_valid) fail("idle left while enable is low");
+    #1 enable = 1'b1;
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    if (phi_idle) fail("idle held four clocks after enable rose");
+    next_codes(even, odd);
+    @(negedge phi_cal);
+    @(posedge clk);
+    @(negedge clk);
+    if (cal_lengths.size() != 1 || cal_lengths[0] != N_CAL)
+      fail("frames after idle did not resume with a normal calibration phase");
 
     $display("failures = %0d", failures);
     $finish;
