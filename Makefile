@@ -1,7 +1,7 @@
-CELLS   := ws_bias ws_park ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp
+CELLS   := ws_bias ws_park ws_switch ws_ota ws_vi ws_sink ws_ccal ws_cout ws_comp ws_idle
 CONFIGS := signoff/whiteslope.toml signoff/ws_switch.toml signoff/ws_ccal.toml signoff/ws_sink.toml \
            signoff/ws_ota.toml signoff/ws_vi.toml signoff/ws_cout.toml signoff/ws_comp.toml \
-           signoff/ws_bias.toml signoff/ws_park.toml
+           signoff/ws_bias.toml signoff/ws_park.toml signoff/ws_idle.toml
 RTL     := rtl/ws_gray_counter.sv rtl/ws_sync.sv rtl/ws_seq.sv rtl/ws_ctrl.sv
 PYTHON  ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

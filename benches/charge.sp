@@ -17,7 +17,8 @@ rphi_cal phi_cal_drive PHI_CAL 200
 * RAMP HELD AT THE TARGET
 vramp ramp_drive 0 0.4
 rramp ramp_drive RAMP 10
-xgen VDDA 0 VTOP VTGT IBIAS PHI_RST PHI_RAMP PHI_SMP PHI_CAL RAMP VBN VBP ws_rampgen
+xgen VDDA 0 VTOP VTGT IBIAS PHI_RST PHI_RAMP PHI_SMP PHI_CAL 0 RAMP VBN VBP VDDA_CMP
++ ws_rampgen
 
 * CALIBRATION CAPACITOR ALONE
 xcal ncal VDDA ws_ccal

@@ -17,19 +17,20 @@ vrst rst_drive 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rst_drive rst_n 1k
 crst rst_n 0 5f
 racq acq 0 1k
+renable enable VDDA 1k
 
 * CONTROL LOGIC
-aadc [rst_n acq CMP1 CMP0] [rst_d acq_d cmp1_d cmp0_d] to_logic
+aadc [rst_n acq enable CMP1 CMP0] [rst_d acq_d enable_d cmp1_d cmp0_d] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-actl [rst_d acq_d cmp1_d cmp0_d]
-+ [phi_rst_d phi_ramp_d phi_smp_d phi_cal_d valid_d
+actl [rst_d acq_d enable_d cmp1_d cmp0_d]
++ [phi_rst_d phi_ramp_d phi_smp_d phi_cal_d phi_idle_d valid_d
 +  c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 +  c0_11 c0_10 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ws_ctrl_cosim.vvp"] delay=1p
-adac [phi_rst_d phi_ramp_d phi_smp_d phi_cal_d valid_d
+adac [phi_rst_d phi_ramp_d phi_smp_d phi_cal_d phi_idle_d valid_d
 +  c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 +  c0_11 c0_10 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0]
-+ [phi_rst_drive phi_ramp_drive phi_smp_drive phi_cal_drive code_valid
++ [phi_rst_drive phi_ramp_drive phi_smp_drive phi_cal_drive phi_idle_drive code_valid
 +  code1_11 code1_10 code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1
 +  code1_0 code0_11 code0_10 code0_9 code0_8 code0_7 code0_6 code0_5 code0_4 code0_3 code0_2
 +  code0_1 code0_0] from_logic
@@ -38,6 +39,7 @@ rphi_rst phi_rst_drive PHI_RST 200
 rphi_ramp phi_ramp_drive PHI_RAMP 200
 rphi_smp phi_smp_drive PHI_SMP 200
 rphi_cal phi_cal_drive PHI_CAL 200
+rphi_idle phi_idle_drive PHI_IDLE 200
 
 * COLUMN INPUTS: DARK, THEN 0.8 V BELOW
 .param t_signal = {t_start + 3 * t_frame + 100 * tclk}
@@ -47,7 +49,8 @@ rin0 vin0_drive VIN0 10k
 rin1 vin1_drive VIN1 10k
 
 * WHOLE CIRCUIT AND THE BANK LOAD
-xdut VDDA 0 VTOP VTGT IBIAS VIN0 VIN1 PHI_RST PHI_RAMP PHI_SMP PHI_CAL RAMP CMP0 CMP1 ws_top
+xdut VDDA 0 VTOP VTGT IBIAS VIN0 VIN1 PHI_RST PHI_RAMP PHI_SMP PHI_CAL PHI_IDLE RAMP CMP0 CMP1
++ ws_top
 * The bank's C(V) tables were written into this folder by the lock search deck of the same run.
 * The bank follows column 0: a dark frame at 1.30 V, then a flat bright frame at 0.50 V.
 .include bank_table.spice
