@@ -91,6 +91,7 @@ cbank RAMP 0 {20p * load}
 
 * SAVED NODES
 .save v(ramp) v(xdut.xrampgen.vctrl) v(vdda) i(vdda)
+.save v(xdut.vdda_cmp) v(xdut.vbp) v(xdut.vbn) v(xdut.xrampgen.vbp_ota)
 .save v(time_clock) v(time_frame) v(time_hold) v(time_ramp) v(time_reset_end)
 .save v(time_idle_on) v(time_idle_off) v(time_resume)
 
@@ -145,6 +146,24 @@ while frame ge 0
   let frame = frame - 1
 end
 
+* BIAS AFTER THE WAKE
+* The columns' supply and bias lines and the OTA's tail gate at the start of the first reset
+* after idle, against the same instant of the last frame before it: the largest difference.
+* The column outputs can't be timed here, since the steps grow to half a microsecond along
+* the ramp.
+let bias_mv = 0
+foreach node xdut.vdda_cmp xdut.vbp xdut.vbn xdut.xrampgen.vbp_ota
+  let t_at = t_idle_on - $t_frame
+  set t_at = "$&t_at"
+  meas tran level_before find v($node) at=$t_at
+  set t_at = "$&t_resume"
+  meas tran level_after find v($node) at=$t_at
+  let difference = 1000 * (level_after - level_before)
+  if abs(difference) gt abs(bias_mv)
+    let bias_mv = difference
+  end
+end
+
 * VCTRL OVER THE IDLE
 * Read from 20 us into the idle: VCTRL swings by up to a millivolt for a few microseconds as
 * the columns' supply collapses, and comes back, since that is charge moved and returned.
@@ -167,6 +186,7 @@ echo "lock_end_mv = $&lock_end_mv"
 echo "lock_settle_mv = $&lock_settle_mv"
 echo "idle_first_end_mv = $&first_end_mv"
 echo "idle_recovery_phases = $&phases"
+echo "idle_bias_return_mv = $&bias_mv"
 echo "idle_vctrl_droop_mv = $&droop_mv"
 echo "idle_power_uw = $&idle_power_uw"
 .endc
