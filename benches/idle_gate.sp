@@ -18,17 +18,21 @@ ibias_vbp VBP 0 1u
 cvbp VBP 0 1p
 
 * NEXT STAGES
-* The OTA's four tail units on VBP_OTA, and the two columns as a 40 uA sink with 3 pF from
-* VDDA_CMP.
+* The OTA's four tail units on VBP_OTA, and the two columns on VDDA_CMP: their thirty VBP units
+* (one W=60 device with their gate area, which also couples the header's edges onto VBP)
+* and their VBN units as a sink that brings the total to about 40 uA, with 3 pF.
 xmtail1 tail VBP_OTA VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail2 tail VBP_OTA VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail3 tail VBP_OTA VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail4 tail VBP_OTA VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vtail tail 0 0.6
-icolumn_ref VDDA column_gate 10u
+xmcolumn_p column_drain VBP VDDA_CMP VDDA_CMP sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1
++ ad=17.4 as=17.4 pd=120.58 ps=120.58
+vcolumn_drain column_drain 0 0.6
+icolumn_ref VDDA column_gate 5u
 xmcolumn_diode column_gate column_gate 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcolumn VDDA_CMP column_gate 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1
+xmcolumn_n VDDA_CMP column_gate 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
 ccolumn VDDA_CMP 0 3p
 
@@ -43,7 +47,8 @@ let tclk = v(time_clock)[0]
 let drop = v(VDDA) - v(VDDA_CMP)
 let gate_offset = v(VBP) - v(VBP_OTA)
 meas tran drop_running find drop at=1.9u
-meas tran column_current find i(vtail) at=1.9u
+meas tran column_current find i(vcolumn_drain) at=1.9u
+meas tran tail_current find i(vtail) at=1.9u
 meas tran gate_running find gate_offset at=1.9u
 
 * IDLE
