@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 -210 0 1 {name=l17 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -20 -180 0 0 {name=l18 sig_type=std_logic lab=IDLE_ON}
 C {lab_pin.sym} 20 -150 0 1 {name=l19 sig_type=std_logic lab=VBP_OTA}
 C {lab_pin.sym} 20 -180 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {passes VBP with no DC current; with the NMOS half one side conducts from 0.7 V (ss_cold) to 1.25 V (ff_hot)} 90 -205 0 0 0.2 0.2 {}
+T {passes VBP with no DC current: the NMOS half conducts at the low VBP of the slow corners (0.42 V at ss_cold), the PMOS half at the high VBP of the fast ones} 90 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MGATEN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l21 sig_type=std_logic lab=VBP_OTA}
 C {lab_pin.sym} -20 -60 0 0 {name=l22 sig_type=std_logic lab=IDLE_B}
