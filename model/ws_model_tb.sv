@@ -36,7 +36,7 @@ module ws_model_tb;
   logic        rst_n = 1'b0;
   logic        acq = 1'b1;
   logic [1:0]  cmp;
-  logic        phi_rst, phi_ramp, phi_smp, phi_cal, code_valid;
+  logic        phi_rst, phi_ramp, phi_smp, phi_cal, phi_idle, code_valid;
   logic [11:0] code0, code1;
 
   ws_ctrl control (.*);
