@@ -21,6 +21,7 @@ COMPARED_LOADS = (0.7, 1.3)
 FRAMES = 40          # seven acquisition phases and 33 normal ones
 STEP = 0.020         # V of ramp end off lock, as the loop bench
 ACQUIRE_PHASES = 17  # seven acquisition phases and ten normal ones, as the acquire bench
+IDLE_MS = 10.0       # as the idle bench
 
 
 def tag(load):
@@ -72,6 +73,17 @@ def model_step(folder, program, summary, load, vctrl_lock):
                      codes=f"{name}_codes.txt", vctrl_start=f"{vctrl_lock + STEP / slope:.6f}")
     errors = blocks.read_ends(folder / f"{name}.txt")[:, 2]
     return float(errors[0]), phase_ratio(errors)
+
+
+def model_idle(folder, program, vctrl_lock):
+    """VCTRL change in mV over IDLE_MS of idle after one frame from the lock, at load 1.0."""
+    blocks.run_model(folder, program, "idle", load=1.0, acq=0, frames=2, idle_frame=0,
+                     idle_ms=IDLE_MS, idle="idle.txt", ends="idle_ends.txt",
+                     codes="idle_codes.txt", vctrl_start=f"{vctrl_lock:.6f}")
+    record = np.loadtxt(folder / "idle.txt", ndmin=1)
+    if record.shape != (3,):
+        raise RuntimeError("the model's idle run wrote an unreadable idle.txt")
+    return float(record[2])
 
 
 # TRANSISTORS
@@ -149,6 +161,7 @@ def main():
         worst_dnl = max(worst_dnl, model_dnl(folder, load, delay))
     print(f"cal_phases = {max(lock[0] for lock in locks.values())}")
     print(f"dnl_lsb = {worst_dnl:.5f}")
+    print(f"model_idle_drift_mv = {model_idle(folder, program, locks[1.0][2]):+.5f}")
 
     # MODEL AGAINST TRANSISTORS
     starts = acquisition_schedule(folder)

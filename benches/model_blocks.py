@@ -118,6 +118,10 @@ def current_tables(folder, header, netlist):
     if node.shape[1] != 2 or len(node) < 2 or np.any(node[:, 1] <= 0):
         raise RuntimeError("model_current wrote an unreadable vctrl_cap_table.txt")
     tables.write_table(folder / "model_cap_vctrl.txt", node[:, 0], node[:, 1])
+    leak = np.loadtxt(folder / "vctrl_leak_table.txt", ndmin=2)
+    if leak.shape != (len(node), 2) or np.any(leak[:, 0] != node[:, 0]):
+        raise RuntimeError("model_current wrote an unreadable vctrl_leak_table.txt")
+    tables.write_table(folder / "model_leak.txt", leak[:, 0], leak[:, 1])
     return vctrl_grid, RAMP_LEVELS, amps
 
 

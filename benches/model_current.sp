@@ -64,6 +64,22 @@ foreach level $vctrl_levels
   set c_text = "$&c_vctrl"
   echo "$level $c_text" >> vctrl_cap_table.txt
 end
+
+* IDLE LEAKAGE
+* The switches as in idle: S_RST closed, the sink dumped, S_CAL open with OTA_OUT parked.
+* The current that VFORCE takes from VCTRL at each level is what C_CAL would integrate.
+shell rm -f vctrl_leak_table.txt
+op
+let vdd_level = v(vdda)
+alter vphi_rst dc = $&vdd_level
+alter vphi_ramp dc = 0
+foreach level $vctrl_levels
+  alter vforce dc = $level
+  op
+  let leak = i(vforce)
+  set leak_text = "$&leak"
+  echo "$level $leak_text" >> vctrl_leak_table.txt
+end
 echo "model_current_sweeps = 1"
 .endc
 

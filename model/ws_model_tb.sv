@@ -16,6 +16,9 @@ module ws_model_tb;
   string ends_path = "ramp_ends.txt";
   string codes_path = "codes.txt";
   string ramp_path = "";
+  int    idle_frame = -1;                    // enable falls in the calibration of this frame
+  real   idle_ms = 10.0;
+  string idle_path = "idle.txt";
 
   initial begin
     void'($value$plusargs("load=%f", load));
@@ -29,19 +32,29 @@ module ws_model_tb;
     void'($value$plusargs("ends=%s", ends_path));
     void'($value$plusargs("codes=%s", codes_path));
     void'($value$plusargs("ramp=%s", ramp_path));
+    void'($value$plusargs("idle_frame=%d", idle_frame));
+    void'($value$plusargs("idle_ms=%f", idle_ms));
+    void'($value$plusargs("idle=%s", idle_path));
   end
 
   // LOGIC
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        acq = 1'b1;
+  logic        enable = 1'b1;
   logic [1:0]  cmp;
   logic        phi_rst, phi_ramp, phi_smp, phi_cal, phi_idle, code_valid;
   logic [11:0] code0, code1;
 
   ws_ctrl control (.*);
 
-  always #HALF_PERIOD clk = ~clk;
+  // The clock stops while the sequencer idles, since nothing in ws_ctrl moves there, to keep a
+  // long idle short in Icarus. It starts again before enable rises.
+  bit clock_on = 1'b1;
+  always begin
+    #HALF_PERIOD;
+    if (clock_on) clk = ~clk;
+  end
 
   // POWER-ON
   // acq is tied to the power-on reset and falls as rst_n rises.
@@ -72,6 +85,7 @@ module ws_model_tb;
       .phi_ramp(phi_ramp),
       .phi_smp (phi_smp),
       .phi_cal (phi_cal),
+      .phi_idle(phi_idle),
       .vtop    (vtop),
       .vtgt    (vtgt),
       .load    (load),
@@ -140,6 +154,26 @@ module ws_model_tb;
   always @(posedge clk)
     if (ramp_file != 0 && frame == frames - 1 && control.counting && !control.ramp_end)
       $fwrite(ramp_file, "%.4f %.9f\n", $realtime, ramp);
+
+  // IDLE
+  // enable falls during one calibration phase and rises idle_ms after the sequencer idles.
+  // The record holds VCTRL as idle starts and as enable rises, and its change in mV.
+  real idle_start_vctrl;
+  always @(posedge phi_cal) if (frame == idle_frame) enable = 1'b0;
+
+  always @(posedge phi_idle) begin
+    int idle_file;
+    idle_start_vctrl = vctrl;
+    clock_on = 1'b0;
+    #(idle_ms * 1.0e6);
+    clock_on = 1'b1;
+    idle_file = $fopen(idle_path, "w");
+    if (idle_file == 0) $fatal(1, "cannot open %s", idle_path);
+    $fwrite(idle_file, "%.9f %.9f %.6f\n", idle_start_vctrl, vctrl,
+            1000.0 * (vctrl - idle_start_vctrl));
+    $fclose(idle_file);
+    enable = 1'b1;
+  end
 
   // TARGET STEP
   always @(negedge phi_rst)

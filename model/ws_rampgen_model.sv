@@ -1,12 +1,14 @@
 // Real-number model of the ramp generator core and its calibration loop.
 `timescale 1ns / 1ps
 module ws_rampgen_model #(
-    parameter real STEP = 5.55556   // ns, one step a clock of 180 MHz
+    parameter real STEP = 5.55556,  // ns, one step a clock of 180 MHz
+    parameter int  IDLE_CLOCKS = 64  // clocks a step in idle, less than the wake phase
 ) (
     input  logic phi_rst,
     input  logic phi_ramp,
     input  logic phi_smp,
     input  logic phi_cal,
+    input  logic phi_idle = 1'b0,
     input  real  vtop,
     input  real  vtgt,
     input  real  load,               // C_L = 20 pF x load
@@ -23,6 +25,7 @@ module ws_rampgen_model #(
   ws_table ota_current ();           // OTA output (A) against OUT and INN - INP
   ws_table switch_charge ();         // charge onto C_CAL (C) a phase, against VCTRL
   ws_table ramp_start ();            // RAMP drop beyond I_R / C_TOT (V) against time from S_RST opening (s)
+  ws_table vctrl_leak ();            // current onto C_CAL (A) with S_CAL open, against VCTRL
 
   real top_step;                     // RAMP at the end of reset less VTOP
   real end_step;                     // held RAMP less the ramp end and the input share
@@ -71,6 +74,7 @@ module ws_rampgen_model #(
     ota_current.load({folder, "/model_ota.txt"});
     switch_charge.load({folder, "/model_charge.txt"});
     ramp_start.load({folder, "/model_start.txt"});
+    vctrl_leak.load({folder, "/model_leak.txt"});
     read_scalars({folder, "/model_scalars.txt"});
     if (top_step > 1.0 || end_step > 1.0 || c_inn < 0.0 || table_load < 0.0 || vdda < 0.0
         || ota_tau <= 0.0 || ota_fast > 1.0)
@@ -126,15 +130,18 @@ module ws_rampgen_model #(
   // The step is offset by half a step from the clock so that no phase edge falls on it, and a
   // phase that lasts N clocks gets exactly N steps. The sink is on RAMP through reset, so the
   // ramp falls from the moment S_RST opens, and RAMP also follows the start table of the
-  // block run from then on.
+  // block run from then on. In idle the model steps IDLE_CLOCKS clocks at a time. Only the
+  // leakage moves VCTRL there, and the last long step ends inside the wake phase.
   real dt;
   real ramp_time;
   real i_dc;
+  int  clocks;
   initial begin
-    dt = STEP * 1.0e-9;
     ramp_time = 0.0;
     #(STEP / 2.0);
     forever begin
+      clocks = phi_idle === 1'b1 ? IDLE_CLOCKS : 1;
+      dt = clocks * STEP * 1.0e-9;
       if (phi_rst) ramp = vtop;
       else if (phi_ramp) begin
         ramp = ramp - i_ramp(vctrl, ramp) / c_tot(ramp) * dt
@@ -146,7 +153,9 @@ module ws_rampgen_model #(
       i_slow = i_slow + (i_dc - i_slow) * (1.0 - $exp(-dt / ota_tau));
       if (phi_cal)
         vctrl = vctrl + (ota_fast * i_dc + (1.0 - ota_fast) * i_slow) / cap_vctrl.at(vctrl) * dt;
-      #(STEP);
+      else
+        vctrl = vctrl + vctrl_leak.at(vctrl) / cap_vctrl.at(vctrl) * dt;
+      repeat (clocks) #(STEP);
     end
   end
 

@@ -16,6 +16,7 @@ the corner's models and netlists (every leaf cell from its extraction), and then
 | I_SLOW | always | dI_SLOW/dt = (I_DC - I_SLOW) / tau, with I_DC = I_OTA(V_IN - VTGT, VCTRL) |
 | VCTRL | PHI_CAL | dVCTRL/dt = (f I_DC + (1 - f) I_SLOW) / C_VCTRL(VCTRL) |
 | VCTRL | PHI_CAL falls | VCTRL += Q_SW(VCTRL) / C_VCTRL(VCTRL) |
+| VCTRL | PHI_CAL low, idle included | dVCTRL/dt = I_LEAK(VCTRL) / C_VCTRL(VCTRL) |
 | CMP | RAMP crosses VIN | CMP follows after t_d(VIN, slope) |
 
 V_IN is the held RAMP while PHI_SMP is high and VTGT otherwise, since S_SMP parks the OTA
@@ -27,6 +28,12 @@ in the note "Model loop dynamics") come from a step of the OTA copy at each corn
 I_SLOW runs through the eight hold clocks before S_CAL closes, so the first clocks of a phase
 carry less than the DC table gives.
 
+The leakage applies whenever S_CAL is open, not only in idle. The node is in the same state
+then, with OTA_OUT parked on VCTRL and the same junction biases, and over a frame the current
+moves VCTRL by well under a microvolt. In idle (PHI_IDLE high) the model steps 64 clocks at a
+time, since only the leakage moves there, and the testbench stops its clock until enable rises
+again, because ws_ctrl holds still in idle. A 10 ms idle then costs about 4 s of Icarus.
+
 C_TOT(RAMP) = (1 - bright) C_dark(RAMP) + bright C_bright(RAMP) + 20 pF x (load - table load).
 C_CAL starts discharged, with VCTRL at VDDA. The model steps once a clock, half a clock off the
 clock edges, and a comparator's crossing is interpolated inside the step.
@@ -37,6 +44,7 @@ clock edges, and a comparator's crossing is interpolated inside the step.
 |---|---|---|
 | model_current.txt | benches/model_current.sp | I_R against VCTRL (0 to VDDA) and RAMP (0.30 to 1.50 V): bias, switch, V-to-I, sink |
 | model_cap_vctrl.txt | benches/model_current.sp | C_CAL node with the V-to-I gate and switches, against VCTRL |
+| model_leak.txt | benches/model_current.sp | I_LEAK onto the C_CAL node against VCTRL, one operating point a level, switches as in idle |
 | model_cap_dark.txt, model_cap_bright.txt | benches/model_frame.sp | C_TOT against RAMP: C_O, wire, both columns and the 258-column bank, dark and bright |
 | model_ota.txt | benches/model_ota.sp | OTA output current against OUT and INN - INP, from transient sweeps of OUT |
 | ota_tau, ota_fast in model_scalars.txt | benches/model_ota.sp | tau and f fitted to a 20 mV input step with OUT at VPARK, from S_CAL closing on |
@@ -49,6 +57,12 @@ PHI_RAMP joins the sink to RAMP from the start of reset, so the ramp falls from 
 opens, four clocks before the counters start, for 4100 clocks in all. The open-loop frame of
 benches/model_ramp.sp runs at the VCTRL that the tables give for a ramp end of 0.4 V. Its
 ramp, against the model's equations, is what the bench prints as `model_table_check_mv`.
+
+The leakage table is read at operating points of the VCTRL node with S_RST closed, the sink
+dumped and S_CAL open, and with the park follower holding OTA_OUT. It costs about a second of
+the current run. Note that its current is mostly ngspice's gmin across the drain junctions on
+VCTRL, which the transient runs carry too. At tt it is +0.60 pA at 0.6 V and crosses zero at
+0.9 V, half of VDDA.
 
 The OTA table and the current table are transient sweeps, up and down, averaged: a DC sweep of
 either block falls back on gmin stepping at nearly every point under the HSPICE-compatible mode
@@ -79,7 +93,7 @@ the row model_match reads the match bench, at load 1.0.
 
 | bench or target | prints |
 |---|---|
-| `model` | `cal_phases`, worst of loads 0.7, 1.0 and 1.3 from a discharged C_CAL; `dnl_lsb` over all codes; the comparisons above |
+| `model` | `cal_phases`, worst of loads 0.7, 1.0 and 1.3 from a discharged C_CAL; `dnl_lsb` over all codes; the comparisons above; `model_idle_drift_mv`, VCTRL change over 10 ms of idle from the lock at load 1.0 |
 | `match` | `bottom_match_mv`, the model's calibrated ramp end against the transistors' at load 1.0 |
 | `logic` | `failures` of the self-checking bench of ws_ctrl around the model |
-| `make model-records` | doc/model-records.md: 300-frame locks at tt, ss_hot and ff_cold, the ramp over all codes, a 20 mV target step, its phase ratio against the loop bench's |
+| `make model-records` | doc/model-records.md: 300-frame locks at tt, ss_hot and ff_cold, the ramp over all codes, a 20 mV target step, its phase ratio against the loop bench's, and at tt a 10 ms idle after the lock with the ramp ends around it |
