@@ -19,6 +19,10 @@ STEP_FRAME = 40
 STEP_FRAMES = 60
 TARGET_STEP = 0.020      # V added to VTGT half way down one ramp
 COMPARED_LOADS = (0.7, 1.3)
+IDLE_CORNER = "tt"
+IDLE_FRAME = 40          # enable falls during the calibration of this frame
+IDLE_MS = 10.0
+IDLE_AFTER = 5           # ramp ends recorded after the idle
 
 
 def git_commit():
@@ -139,8 +143,32 @@ def corner_records(folder):
         lines.append(f"| {load:.1f} | {ends[STEP_FRAME - 1, 2]:+.4f} | {after[0]:+.4f} | "
                      f"{into_band} | {into_fine} | {settled:+.4f} | {ratio:.4f} | "
                      f"{transistors} |")
+    if corner == IDLE_CORNER:
+        lines += idle_record(folder, program, figures)
     lines.append("")
     return lines, failures
+
+
+def idle_record(folder, program, figures):
+    """Lock, IDLE_MS of idle, wake and the first ramp ends after it, at load 1.0."""
+    name = "idle_record"
+    blocks.run_model(folder, program, name, load=1.0, acq=1, frames=IDLE_FRAME + 1 + IDLE_AFTER,
+                     idle_frame=IDLE_FRAME, idle_ms=IDLE_MS, idle=f"{name}.txt",
+                     ends=f"{name}_ends.txt", codes=f"{name}_codes.txt")
+    ends = blocks.read_ends(folder / f"{name}_ends.txt")
+    start, end, drift = np.loadtxt(folder / f"{name}.txt", ndmin=1)
+    bench = figures.get("model_idle_drift_mv")
+    bench_text = "not printed" if bench is None else f"{bench:+.4f} mV"
+    lines = ["", "### Idle", "",
+             f"Lock from a discharged C_CAL at load 1.0, enable low during the calibration of frame "
+             f"{IDLE_FRAME}, {IDLE_MS:g} ms of idle, the wake phase and a reset run on the held "
+             f"lock. VCTRL moves by {drift:+.4f} mV over the idle, from {start:.5f} V to "
+             f"{end:.5f} V (the model bench's own idle run: {bench_text}).", "",
+             "| frame | ramp end (mV) | VCTRL (V) |", "|---|---|---|"]
+    for frame, _, error, vctrl in ends[IDLE_FRAME - 1:]:
+        mark = " (first after the idle)" if frame == IDLE_FRAME + 1 else ""
+        lines.append(f"| {int(frame)}{mark} | {error:+.4f} | {vctrl:.6f} |")
+    return lines
 
 
 if __name__ == "__main__":

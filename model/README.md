@@ -84,6 +84,13 @@ from a discharged C_CAL on the logic's schedule. It prints both sides of each co
 | model_acquisition | phases into the 8 mV band from a discharged C_CAL | the acquire bench's record | 1 phase |
 | model_table_check | the tables' open-loop ramp at the preset VCTRL | one frame at that VCTRL | 2 mV |
 
+The model's VCTRL change over 10 ms of idle falls short of the idle bench's. The model bench
+at commit 191d84f (extracted cells, load 1.0) reads +0.0205 mV at tt and +0.0025 mV at ff_hot,
+where the idle bench reads +0.032 mV and +0.019 to +0.021 mV (note "Switch voltages on VCTRL in
+idle"). The operating points miss about 0.4 to 0.5 pA that the transient of the whole IP puts
+onto C_CAL, and at ff_hot the lock sits near the table's zero crossing. We have not yet found
+which device carries it.
+
 The lock point of the model does not depend on its current or capacitance tables, so the lock
 match alone cannot see an error in them. A 10% error in the current table moves the locked
 VCTRL by about 20 mV. The bench also prints the lock match at both loads (`lock_match_mv`);
