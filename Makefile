@@ -113,17 +113,22 @@ datasheet: setup
 	$(PYTHON) doc/datasheet/plots.py $(RUN) $(if $(SKIP),--skip $(SKIP)) $(if $(COMMIT),--commit $(COMMIT))
 
 # MODEL RECORDS
-# Runs of the model too long for CI, from tables of the model bench at tt, ss_hot and ff_cold.
+# Runs of the model too long for CI, from tables of the model bench at tt, ss_hot and ff_cold,
+# with the transistors' loop ratio from the match bench at the same corners.
 # doc/model-records.md records what they read, misses too.
 RECORD_CORNERS = tt ss_hot ff_cold
 model-records: netlist layout setup
 	@mkdir -p build
 	for corner in $(RECORD_CORNERS); do \
-	  signoff sim signoff/whiteslope.toml model --corner $$corner \
-	    --out build/model-records/$$corner > build/model-records-$$corner.log 2>&1 || exit 1; \
+	  for bench in model match; do \
+	    signoff sim signoff/whiteslope.toml $$bench --corner $$corner \
+	      --out build/model-records/$$bench-$$corner > build/model-records-$$bench-$$corner.log 2>&1 \
+	      || exit 1; \
+	  done; \
 	done
 	$(PYTHON) benches/model_records.py doc/model-records.md \
-	  $(foreach corner,$(RECORD_CORNERS),build/model-records/$(corner)/spec/model/$(corner))
+	  $(foreach corner,$(RECORD_CORNERS),build/model-records/model-$(corner)/spec/model/$(corner) \
+	    build/model-records/match-$(corner)/spec/match/$(corner))
 
 clean:
 	rm -rf build

@@ -2,13 +2,16 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from command import ROOT, deck_text
 from command import run_deck as run_any_deck
+from meas import model_compare
 from meas import model_tables as tables
+from meas.acquire import phases_to_lock
 
 OTA_DIFFERENCES = [-0.6, -0.4, -0.25, -0.15, -0.08, -0.04, -0.02, -0.01, -0.005, -0.0025,
                    -0.001, -0.0005, 0.0, 0.0005, 0.001, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08,
@@ -24,6 +27,8 @@ START_CLOCKS = list(range(0, 513, 8))
 LATER_CLOCKS = list(range(1024, 4097, 512)) + [tables.FALL_CLOCKS]
 VTOP = 1.4
 VTGT = 0.4
+LOCK_FRAMES = 40         # seven acquisition phases and 33 normal ones
+STEP_OFF_LOCK = 0.020    # V of ramp end, as the loop bench
 HOLD_CLOCKS = 8          # from PHI_SMP rising to S_CAL closing
 CAL_CLOCKS = 256
 MODEL_SOURCES = ["rtl/ws_gray_counter.sv", "rtl/ws_sync.sv", "rtl/ws_seq.sv", "rtl/ws_ctrl.sv",
@@ -267,3 +272,43 @@ def read_ends(path):
     if data.shape[1] != 4 or len(data) == 0:
         raise RuntimeError(f"{path} is not a model record of ramp ends")
     return data
+
+
+# MODEL LOCK AND STEP
+def tag(load):
+    return f"{round(100 * load):03d}"
+
+
+def model_lock(folder, program, load):
+    """(phases into the band, locked ramp end in mV, locked VCTRL) from a discharged C_CAL."""
+    name = f"load_{load:.1f}"
+    run_model(folder, program, f"lock_{name}", load=load, acq=1, frames=LOCK_FRAMES,
+              ends=f"ends_{name}.txt", codes=f"codes_{name}.txt", ramp=f"ramp_{name}.txt")
+    ends = read_ends(folder / f"ends_{name}.txt")
+    with open(folder / "lock.txt", "a") as record:
+        for frame, clocks, error, vctrl in ends:
+            record.write(f"{load:.1f} {int(frame)} {int(clocks)} {error:.4f} {vctrl:.5f}\n")
+    phases = phases_to_lock(list(ends[:, 2]))
+    if phases is None:
+        print(f"model: load {load}: the ramp end is still outside the band after "
+              f"{LOCK_FRAMES} phases ({ends[-1, 2]:.2f} mV)", file=sys.stderr)
+        phases = LOCK_FRAMES + 1
+    return phases, float(ends[-1, 2]), float(ends[-1, 3])
+
+
+def model_step(folder, program, summary, load, vctrl_lock):
+    """(ramp end of the first frame in mV, 1 - K) from VCTRL preset STEP_OFF_LOCK off lock."""
+    levels, farads = summary["capacitance"]
+    shifted = (levels, farads + 20e-12 * (load - 1.0))
+    top = VTOP + summary["top_step"]
+    ends = [tables.ramp_levels(summary["current"], shifted, vctrl_lock + sign * 0.005, top,
+                               steps_per_clock=1)[-1] for sign in (-1, 1)]
+    slope = (ends[1] - ends[0]) / 0.010
+    if slope <= 0:
+        raise RuntimeError(f"the tables' ramp end falls as VCTRL rises at load {load}")
+    name = f"step_{tag(load)}"
+    start = vctrl_lock + STEP_OFF_LOCK / slope
+    run_model(folder, program, name, load=load, acq=0, frames=3, ends=f"{name}.txt",
+              codes=f"{name}_codes.txt", vctrl_start=f"{start:.6f}")
+    errors = read_ends(folder / f"{name}.txt")[:, 2]
+    return float(errors[0]), model_compare.phase_ratio(errors)

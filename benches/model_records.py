@@ -32,10 +32,10 @@ def git_commit():
 
 
 def bench_figures(folder):
-    """Figures that the model bench printed in its run folder."""
+    """Figures that a command bench printed in its run folder."""
     log = folder / "command.log"
     if not log.is_file():
-        raise RuntimeError(f"{log} is missing: run the model bench into {folder} first")
+        raise RuntimeError(f"{log} is missing: run the bench into {folder} first")
     figures = {}
     for line in log.read_text().splitlines():
         match = FIGURE.match(line.strip())
@@ -45,17 +45,18 @@ def bench_figures(folder):
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: model_records.py REPORT TABLES_FOLDER...", file=sys.stderr)
+    if len(argv) < 4 or len(argv) % 2:
+        print("usage: model_records.py REPORT MODEL_FOLDER MATCH_FOLDER [MODEL_FOLDER MATCH_FOLDER...]",
+              file=sys.stderr)
         return 2
     report = Path(argv[1])
     lines = []
     failures = 0
     corners = []
-    for argument in argv[2:]:
-        folder = Path(argument).resolve()
+    for model_argument, match_argument in zip(argv[2::2], argv[3::2]):
+        folder = Path(model_argument).resolve()
         corners.append(folder.name)
-        corner_lines, corner_failures = corner_records(folder)
+        corner_lines, corner_failures = corner_records(folder, Path(match_argument).resolve())
         lines += corner_lines
         failures += corner_failures
 
@@ -64,19 +65,20 @@ def main(argv):
               f"These records come from the real-number model (model/), with its tables made by "
               f"the model bench at {', '.join(corners)} from the extracted layouts of every leaf "
               f"cell, at commit {git_commit()}. The transistors' phase ratio is the one that the "
-              "same model bench run read from the loop bench's step. A lock that needs more than "
-              "16 phases, a step that needs more than 4 phases back into the 8 mV band, or a "
-              "model phase ratio more than 0.05 from the transistors' counts as a miss: "
+              "match bench, run at the same commit and corner, read from the loop bench's step. "
+              "A lock that needs more than 16 phases, a step that needs more than 4 phases back "
+              "into the 8 mV band, or a model phase ratio more than 0.05 from the transistors' counts as a miss: "
               f"{failures} missed.", ""]
     report.write_text("\n".join(header + lines) + "\n")
     print(f"model records: {failures} missed, written to {report}")
     return 1 if failures else 0
 
 
-def corner_records(folder):
+def corner_records(folder, match_folder):
     corner = folder.name
     program = blocks.compile_model(folder)
     figures = bench_figures(folder)
+    figures.update(bench_figures(match_folder))
     lines = [f"## {corner}", ""]
     failures = 0
 
