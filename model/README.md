@@ -73,9 +73,14 @@ prints the fitted lag's charge over one phase against the step run's own
 
 ## Comparisons with the transistors
 
-The model bench runs, at its own corner and at loads 0.7 and 1.3, the loop bench's step
+The match bench runs, at its own corner and at loads 0.7 and 1.3, the loop bench's step
 (benches/model_loop.sp, with the lock search and benches/step.inc) and the acquire bench's run
-from a discharged C_CAL on the logic's schedule. It prints both sides of each comparison.
+from a discharged C_CAL on the logic's schedule, next to the model's own lock and step at the
+same load. It prints both sides of each comparison. The table check is printed by both
+benches, and its row reads the model bench. The locked rows name two benches (model for
+cal_phases and dnl, match for model_match), so both make the tables at every corner. The
+transistor runs sit in match, so that the model bench, which the two model faults rerun at
+every corner, stays short.
 
 | row | model | transistors | limit |
 |---|---|---|---|
@@ -93,14 +98,14 @@ which device carries it.
 
 The lock point of the model does not depend on its current or capacitance tables, so the lock
 match alone cannot see an error in them. A 10% error in the current table moves the locked
-VCTRL by about 20 mV. The bench also prints the lock match at both loads (`lock_match_mv`);
-the row model_match reads the match bench, at load 1.0.
+VCTRL by about 20 mV. The match bench also prints the lock match at loads 0.7 and 1.3
+(`lock_match_mv`) beside model_match at load 1.0.
 
 ## Runs
 
 | bench or target | prints |
 |---|---|
-| `model` | `cal_phases`, worst of loads 0.7, 1.0 and 1.3 from a discharged C_CAL; `dnl_lsb` over all codes; the comparisons above; `model_idle_drift_mv`, VCTRL change over 10 ms of idle from the lock at load 1.0 |
-| `match` | `bottom_match_mv`, the model's calibrated ramp end against the transistors' at load 1.0 |
+| `model` | `cal_phases`, worst of loads 0.7, 1.0 and 1.3 from a discharged C_CAL; `dnl_lsb` over all codes; `model_table_check_mv`; `model_idle_drift_mv`, VCTRL change over 10 ms of idle from the lock at load 1.0 |
+| `match` | `bottom_match_mv`, the model's calibrated ramp end against the transistors' at load 1.0; the comparisons above at loads 0.7 and 1.3 |
 | `logic` | `failures` of the self-checking bench of ws_ctrl around the model |
-| `make model-records` | doc/model-records.md: 300-frame locks at tt, ss_hot and ff_cold, the ramp over all codes, a 20 mV target step, its phase ratio against the loop bench's, and at tt a 10 ms idle after the lock with the ramp ends around it |
+| `make model-records` | doc/model-records.md: 300-frame locks at tt, ss_hot and ff_cold, the ramp over all codes, a 20 mV target step, its phase ratio against the loop bench's (from a match run), and at tt a 10 ms idle after the lock with the ramp ends around it |
