@@ -6,7 +6,8 @@ specification and the plan, and a second time on the revised plan. Each finding 
 the case that fails, how serious it is, what was done about it, the test or run that covers
 it, and where that test stands at this commit. Unless an entry says otherwise, results are
 from the CI run of commit ce8186f on a clean clone, in which every leaf cell is simulated from
-its extracted layout and the two comparator columns with them.
+its extracted layout and the two comparator columns with them. V1, V2, V7, W1 and W4 give the
+CI run of commit 79f9f13, which met every row of that run again.
 
 First review
 ------------
@@ -356,8 +357,14 @@ clone unless an entry says otherwise.
      - serious
      - The OTA's output current as a first-order lag, or its charge per phase against the
        error, from a transient block run at each corner.
-     - The model's loop ratio against the loop bench at every corner and both loads.
-     - Open, with the next piece of work.
+     - Row ``model_loop_ratio`` (``match`` bench: the model's ratio after a +20 mV step
+       against the loop bench's step on transistors of the same corner, loads 0.7 and 1.3,
+       within 0.05) at five corners.
+     - Fixed. The OTA current is a share f that follows the input and a remainder that lags
+       with time constant tau, both fitted at each corner to a 20 mV step of the extracted
+       OTA (f 0.34 to 0.37, tau 0.68 to 0.86 us), with the lag running through the hold. The
+       model's ratio is within 0.017 of the transistors' at every corner and load (-0.0167 at
+       ff_hot), against 0.14 to 0.33 before (doc/notes/model-loop-dynamics.md).
    * - V2
      - ``model_match`` compares only the lock point, where the integrated OTA current and
        the switch charge cancel whatever the current and capacitance tables hold. A 10%
@@ -365,9 +372,15 @@ clone unless an entry says otherwise.
      - serious
      - Rows that hold the model against the transistors where its tables matter: the loop
        ratio, the locked VCTRL, the acquisition record and the open-loop table check.
-     - A planted fault that scales the model's current table by 0.9, caught by one of them
-       while ``model_match`` passes.
-     - Open, with the next piece of work.
+     - Rows ``model_locked_vctrl`` (within 5 mV), ``model_acquisition`` (within one
+       phase) and ``model_loop_ratio`` on the ``match`` bench, and ``model_table_check`` (at
+       most 2 mV) on the ``model`` bench, at five corners. Planted fault
+       ``model_current_scale`` (the current table at 0.9 of its block run), aimed at
+       ``model_table_check``.
+     - Fixed. Locked VCTRL 0.13 to 0.24 mV off the transistors', acquisition phases equal or
+       one apart (the row with least room), table check 0.42 to 1.05 mV. The planted fault is
+       caught at every corner, while at tt, in a patched copy, ``model_match`` read 0.008 mV
+       and ``model_locked_vctrl`` -21.7 mV.
    * - V3
      - The datasheet said that supply ripple within a frame stays out of the ramp current,
        and no bench drove VDDA with anything but DC. The V-to-I device takes a VDDA step on
@@ -425,8 +438,13 @@ clone unless an entry says otherwise.
        OTA's gm mismatch (6.2%) gives about 0.74, and 2% low IBIAS crosses the limit.
      - serious
      - A loop-stability row with the mismatch run; narrow K's spread if it misses.
-     - ``loop_stability`` with 10 samples at ss_hot, load 1.3 and ff_cold, load 0.7.
-     - Open, with the next piece of work.
+     - Rows ``loop_stability_mismatch_least_gain`` (ss_hot, load 1.3) and
+       ``loop_stability_mismatch_most_gain`` (ff_cold, load 0.7): the loop bench with 10
+       fixed-seed mismatch samples, mean +- 3 sigma within -0.5 to 0.75.
+     - Met, with no circuit change: 0.626 to 0.747 at ss_hot, load 1.3, and -0.096 to 0.318
+       at ff_cold, load 0.7. The upper bound has 0.003 to spare. In a copy with IBIAS 1%
+       low the same run read 0.751 (doc/notes/loop-ratio-mismatch.md), so a tail share that
+       follows temperature is still the next lever if IBIAS is allowed to drift.
    * - V8
      - The ramp started with a 0.4 mV step up as PHI_RAMP coupled into RAMP and then ran up
        to 40% fast for about 100 clocks while VCG charged; the model's DNL read 0.34 to 0.73
@@ -457,3 +475,35 @@ clone unless an entry says otherwise.
      - Met: ``sink_output_resistance`` reads 3.6 to 26 GOhm, least at ss_hot, load 1.3,
        against 0.049 GOhm before; ``sink_headroom`` 0.205 to 0.267 V; the booster's phase
        margin 66.8 to 67.5 deg and its start 282 to 328 clocks; ``noise`` 49 to 77 uV.
+   * - W1
+     - The ramp core cannot idle at a few uW: ws_vi pushes 16.7 to 18.8 uA through the sink's
+       input diode, and switching ws_vi or VBC off would leave 33 to 50 pF on IIN and 12 to
+       18 pF on VBC to recharge in 1.5 to 3 us, longer than the 1.42 us reset.
+     - serious
+     - An enable input to ws_ctrl. After the frame it idles with S_RST closed, the sink
+       dumped, S_CAL open and S_PARK holding OTA_OUT on VCTRL. PHI_IDLE turns off the
+       OTA's tail (a transmission gate and a pull-up in ws_idle, outside ws_ota) and the
+       columns' supply (a 16-finger PMOS header). ws_vi, the sink's mirror, the bias and the
+       park stay on. A 256-clock wake phase precedes the first reset.
+     - ``idle`` bench (rows ``idle_first_end`` and ``idle_recovery_phases`` at ff_hot and
+       ss_hot, loads 0.7 and 1.3, ``idle_bias_return`` at ss_cold and ff_hot,
+       ``idle_power`` at tt); ws_idle's own configuration (``header_drop``, ``idle_wake``);
+       logic bench idle cases; planted fault ``idle_no_wake``.
+     - Met. After 10 ms of idle the first ramp end is 0.08 to 0.26 mV off the target, already
+       within 1 mV of the lock (0 phases), the bias lines are back within 0.18 mV, and idle
+       power is 55.3 uW at tt against 109 uW running. VCTRL moves by 0.02 to 0.04 mV over
+       the 10 ms. The fault is caught by the logic bench.
+   * - W4
+     - CI could not carry what was planned: the model and match benches each made the same
+       block tables at every corner, and the planted bias fault reran the model bench
+       serially at five corners.
+     - serious
+     - The OTA table comes from transient sweeps (13 s against 42 s) and the current table's
+       sweep is halved. The locked rows name both the model and the match bench, so each
+       still makes the tables. The transistor runs of V2 sit in match, so that the model
+       bench, which both model faults rerun at every corner, stays short.
+     - Wall and CPU time of ``.ci/run`` on a clean clone (doc/ci-budget.md).
+     - In part. With the transistor runs in match the faults check took 1128 s against
+       2135 s, and the clean clone of 79f9f13 took 53.1 minutes and 275 CPU-minutes, on a
+       machine that also ran other simulations. That is inside the 120-minute stop and over
+       the specification's aim of 30 minutes; the tables are still made twice a corner.

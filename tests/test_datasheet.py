@@ -88,7 +88,7 @@ def test_single_tt_figure_is_typ(tmp_path):
 def test_row_without_figures_reads_not_run(tmp_path):
     row = table(tmp_path, VALUES)[plots.LABELS["cal_phases"]]
     assert row[2:5] == ["not run"] * 3
-    assert row[7] == "model"
+    assert row[7] == "model, and one transistor frame for the table check"
 
 
 def test_missing_values_fail(tmp_path):

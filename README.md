@@ -24,7 +24,8 @@ of milliamps.
  RAMP --[S_SMP]--> INN  ws_ota  OUT --[S_CAL]-+     (INN parked at VTGT outside hold and calibration)
  VTGT -----------> INP  (5T)    OUT --[S_PARK]-- VPARK <-- ws_park: follower of VCTRL, 1 uA
  IBIAS --> ws_bias --> VBN, VBP, VBC
- ws_ctrl: ws_seq --> PHI_RST, PHI_RAMP, PHI_SMP, PHI_CAL --> ws_switch
+ ws_idle: PHI_IDLE gates the OTA's tail bias (VBP_OTA) and the columns' supply (VDDA_CMP)
+ ws_ctrl: ws_seq --> PHI_RST, PHI_RAMP, PHI_SMP, PHI_CAL, PHI_IDLE --> ws_switch, ws_idle
           ws_sync <-- CMP0, CMP1; 12-bit Gray counters, odd column the complement of the even
 ```
 
@@ -42,14 +43,15 @@ The datasheet, with the reasons for each design choice, is `doc/datasheet.md`.
 | OTA | standard-threshold PMOS pair with its well on its tail, 4 uA, 52 dB from about 0.2 V to 1.1 V |
 | park follower | LVT PMOS five-transistor follower, 1 uA, VPARK within 2.1 mV of VCTRL from 0.3 to 1.0 V (extracted, `park`) |
 | loop gain K | 0.31 (ss_hot, load 1.3) to 0.89 (ff_cold, load 0.7), 256-clock phases (extracted, `loop`) |
+| idle | 55.3 uW at tt, 256-clock wake before the first reset (extracted, `idle`) |
 | supply | 1.62 to 1.98 V, 0 to 85 C |
 
 ## Results
 
 The figures below were printed by `signoff run signoff/whiteslope.toml` in `.ci/run` on a
-clean clone of commit ce8186f (2026-12-23), which ended SIGNOFF PASS. In that run every leaf
-cell (ws_bias, ws_park, ws_switch, ws_ota, ws_vi, ws_sink, ws_ccal, ws_cout and the two
-ws_comp columns) is simulated from its extracted layout, so signoff calls every row "met on
+clean clone of commit 79f9f13 (2026-12-24), which ended SIGNOFF PASS. In that run every leaf
+cell (ws_bias, ws_park, ws_switch, ws_ota, ws_vi, ws_sink, ws_ccal, ws_cout, ws_idle and the
+two ws_comp columns) is simulated from its extracted layout, so signoff calls every row "met on
 extracted netlists". Model rows come from the real-number model, whose tables the same run
 made from block runs at each corner. Noise is an estimate from .noise, since ngspice has no
 periodic noise analysis. `signoff/pending` is empty.
@@ -58,23 +60,25 @@ periodic noise analysis. `signoff/pending` is empty.
 |---|---|---|---|
 | ramp end after calibration, whole circuit and logic (`top`, tt) | within 8 mV | 0.27 mV | tt |
 | same, at every corner | within 8 mV | -0.05 to 0.95 mV | ss_hot |
-| code span, even column, dark subtracted | 3211 to 3343 | 3289 to 3298 | ff_hot |
-| code span, odd column, dark subtracted | 3211 to 3343 | 3293 to 3299 | ff_hot |
-| analog supply power, two columns (tt) | at most 0.25 mW | 0.110 mW | tt |
-| ramp end after calibration, loads 0.7 to 1.3 (`calib`) | within 8 mV | -0.07 to 0.30 mV | ss_hot, load 1.3 |
-| same, mean +- 3 sigma of 10 mismatch samples | within 8 mV | -0.40 to 0.64 mV | ss_hot, load 1.3 |
+| code span, even column, dark subtracted | 3211 to 3343 | 3288 to 3298 | ff_hot |
+| code span, odd column, dark subtracted | 3211 to 3343 | 3290 to 3300 | ff_hot |
+| analog supply power, two columns (tt) | at most 0.25 mW | 0.109 mW | tt |
+| ramp end after calibration, loads 0.7 to 1.3 (`calib`) | within 8 mV | -0.08 to 0.30 mV | ss_hot, load 1.3 |
+| same, mean +- 3 sigma of 10 mismatch samples | within 8 mV | -0.81 to 0.86 mV | ss_hot, load 1.3 |
 | loop: error ratio after one phase (`loop`) | -0.5 to 0.75 | 0.11 to 0.69 | ss_hot, load 1.3 |
+| same, mean +- 3 sigma of 10 mismatch samples, ss_hot, load 1.3 | -0.5 to 0.75 | 0.626 to 0.747 | ss_hot |
+| same, ff_cold, load 0.7 | -0.5 to 0.75 | -0.096 to 0.318 | ff_cold |
 | ramp-end noise, estimate from .noise (`noise`) | at most 100 uV | 49 to 77 uV | ff_cold, load 0.7 |
 | ramp INL, best-fit line 1.35 to 0.45 V, dark frame (`inl`) | at most 0.98 mV | 0.09 to 0.23 mV | ss_hot, load 0.7 |
 | same, flat bright frame (`inl_bright`) | at most 0.98 mV | 0.10 to 0.23 mV | ss_hot, load 0.7 |
 | DNL of the first 512 codes, read every clock (`inl`) | within 0.5 LSB | 0.0039 to 0.0044 LSB | ff_cold, load 1.3 |
 | dark columns' code shift in a half-bright frame (`bank`, load 0.7) | within 0.5 LSB | 0 LSB | all |
-| ramp-end shift for a 10 mV VDDA step after calibration (`supply`) | within 0.25 mV | -0.127 to 0.135 mV | ff_cold, load 0.7 |
+| ramp-end shift for a 10 mV VDDA step after calibration (`supply`) | within 0.25 mV | -0.122 to 0.128 mV | ff_cold, load 1.3 |
 | acquisition from a discharged C_CAL: last ramp end (`acquire`) | within 8 mV | -0.14 to 0.17 mV | ss_cold, load 1.3 |
 | same, phases until the ramp end stays within 8 mV | at most 16 | 6 to 7 | tt, load 0.7 |
 | locked VCTRL inside the OTA's 52 dB range (`window`) | at least 0.1 V | 0.137 V | ss_cold, load 1.3 |
 | charge moved by S_CAL at VCTRL 0.3, 0.6 and 0.9 V (`charge`) | at most 4 fC | 0.15 to 0.21 fC | ff_hot |
-| same, mean + 3 sigma of 10 mismatch samples (ss_cold, ff_hot) | at most 4 fC | 0.44 fC | ff_hot |
+| same, mean + 3 sigma of 10 mismatch samples (ss_cold, ff_hot) | at most 4 fC | 0.71 fC | ff_hot |
 | park follower offset (`park`) | at most 3 mV | 1.6 to 2.1 mV | ss_cold |
 | park follower phase margin (`park`) | at least 45 deg | 60 to 63 deg | ff_hot |
 | sink output resistance, 1.35 to 0.45 V (`sink`) | at least 1 GOhm | 3.6 to 26 GOhm | ss_hot, load 1.3 |
@@ -84,13 +88,21 @@ periodic noise analysis. `signoff/pending` is empty.
 | phase inputs 0.18 V off VDDA: extra VDDA current (`phase_levels`) | at most 5 uA | 0.0004 to 1.26 uA | ff_hot |
 | same, switch gate drive off its rail | at most 10 mV | under 0.8 mV | ff_hot |
 | comparator delay at 1.30 V less that at 0.50 V (`comp`) | within 44 ns | -20.9 to -6.7 ns | tt |
-| calibration phases from a discharged C_CAL, model (`model`) | at most 16 | 7 to 8 | ff_hot |
-| model's calibrated ramp end against the transistors', load 1.0 (`match`) | within 1 mV | 0.001 to 0.047 mV | ff_hot |
+| calibration phases from a discharged C_CAL, model (`model`) | at most 16 | 6 to 8 | ff_cold |
+| model's calibrated ramp end against the transistors', load 1.0 (`match`) | within 1 mV | 0.001 to 0.011 mV | ff_hot |
+| model's loop ratio after a +20 mV step less the transistors', loads 0.7 and 1.3 (`match`) | within 0.05 | -0.017 to -0.006 | ff_hot |
+| model's locked VCTRL less the transistors', loads 0.7 and 1.3 (`match`) | within 5 mV | 0.13 to 0.24 mV | ss_hot |
+| model's phases into the 8 mV band less the transistors', loads 0.7 and 1.3 (`match`) | within 1 phase | -1 to 1 | tt, ss_cold |
+| open-loop transistor ramp against the model's tables (`model`) | at most 2 mV | 0.42 to 1.05 mV | ff_hot |
 | DNL over all codes, model (stretch row) | at most 0.5 LSB | 0.036 to 0.052 LSB | ff_hot |
 | logic bench around the model (`logic`, tt) | 0 failures | 0 | |
 | unknown outputs after reset, acq 0 and 1 (`reset`) | 0 | 0 | |
-| routed ws_ctrl, setup and hold slack, slow and fast, 5% derate (`flow`) | at least 0 ns | 0.286 and 0.112 ns | slow setup, fast hold |
+| routed ws_ctrl, setup and hold slack, slow and fast, 5% derate (`flow`) | at least 0 ns | 0.334 and 0.105 ns | slow setup, fast hold |
 | routed ws_ctrl, route violations and unrouted nets | 0 | 0 | |
+| first ramp end after 10 ms of idle, ff_hot and ss_hot, loads 0.7 and 1.3 (`idle`) | within 8 mV | 0.08 to 0.26 mV | ss_hot, load 0.7 |
+| phases after idle until the ramp end is within 1 mV of the lock | at most 3 | 0 | |
+| bias lines and the columns' supply at the first reset after idle, ss_cold and ff_hot | within 1 mV | 0.15 to 0.18 mV | ff_hot |
+| idle analog power, two columns (tt) | at most 60 uW | 55.3 uW | tt |
 
 The sink runs through the reset, so the ramp starts at full slope when S_RST opens and the
 first codes carry no turn-on transient (doc/notes/ramp-start-excess.md). The datasheet
@@ -138,11 +150,12 @@ in `signoff/pending`.
 | IBIAS | input | reference current, 1 uA into the block |
 | VIN0, VIN1 | input | column inputs, even and odd, 0.4 to 1.4 V |
 | PHI_RST, PHI_RAMP, PHI_SMP, PHI_CAL | input | phases from ws_ctrl, high within 0.18 V of VDDA |
+| PHI_IDLE | input | from ws_ctrl, high in idle: the OTA and both columns off |
 | RAMP | output | the ramp, loaded by the bank (20 pF x load, load 0.7 to 1.3) |
 | CMP0, CMP1 | output | comparator outputs, high while RAMP is above the column input |
 
-ws_ctrl has clk (180 MHz), rst_n, acq and cmp[1:0] in, and phi_rst, phi_ramp, phi_smp,
-phi_cal, code0[11:0], code1[11:0] (raw Gray) and code_valid out. A code decodes as
+ws_ctrl has clk (180 MHz), rst_n, acq, enable and cmp[1:0] in, and phi_rst, phi_ramp,
+phi_smp, phi_cal, phi_idle, code0[11:0], code1[11:0] (raw Gray) and code_valid out. A code decodes as
 gray2bin(code ^ start), with start 12'h000 for the even column and 12'hFFF for the odd one.
 
 ## Frame timing
@@ -163,6 +176,18 @@ each at most 1.8 times shorter than the one before, so that the OTA's 4 uA walks
 from VDDA onto the 260 pF C_CAL. acq is sampled on every clock, in reset too, so the clock
 must run for four cycles while rst_n is low. With acq = 0 a reset keeps the lock.
 
+## Idle
+
+With enable low at the end of a frame, ws_ctrl finishes the calibration phase and its gap and
+then idles: S_RST holds RAMP at VTOP, the sink is steered into VDDA, S_SMP and S_CAL are open,
+S_PARK keeps OTA_OUT on VCTRL, and PHI_IDLE turns the OTA's tail and the columns' supply off
+in ws_idle. ws_vi, the sink's mirror, the bias and the park follower stay on, so nothing on
+IIN or VBC has to recharge. When enable rises, a 256-clock wake phase holds the same levels
+with the OTA and the columns back on, and frames resume with a reset on the held lock, with no
+acquisition. enable is synchronised inside and is high when left unconnected. The only switch
+on VCTRL, S_CAL, has just the park follower's offset across it in idle
+(doc/notes/idle-switch-voltages.md).
+
 ## Layout
 
 Every leaf cell is drawn in Magic by one short Tcl script a block in `layout/`, which may
@@ -170,7 +195,7 @@ source the drawing primitives of `layout/primitives.tcl` and does its own placem
 matching and routing. Each block has a configuration of its own in `signoff/` with zero DRC
 errors, an LVS match and one row on the block alone, and the whole configuration simulates
 all of them from their extracted netlists. The figures below are from the same CI run of
-ce8186f, at the five corners, on the extracted block. Pictures are in `doc/layout/`.
+79f9f13, at the five corners, on the extracted block. Pictures are in `doc/layout/`.
 
 | block | size | matching | row of its own configuration |
 |---|---|---|---|
@@ -182,6 +207,7 @@ ce8186f, at the five corners, on the extracted block. Pictures are in `doc/layou
 | ws_sink | 297 x 60 um | 4:1 mirror interdigitated around a common centroid, with dummies; booster pair and load side by side with dummies | mirror ratio at 0.9 V: 0.9996 to 0.9998 against 0.98 to 1.02 |
 | ws_ccal | 306 x 301 um | 104 stacked units, VCTRL on the shielded middle plate | C_CAL: 242 to 305 pF against 229 to 307 pF |
 | ws_cout | 245 x 114 um | 32 stacked units, RAMP on the shielded middle plate, VSSA outside | C_O: 74.3 to 93.5 pF against 70.6 to 94.3 pF |
+| ws_idle | 26.1 x 15.9 um | header fingers in one row | header drop with 40 uA drawn by the columns: 1.40 to 2.25 mV against 5 mV; wake: 0.4 to 60 clocks against 256 |
 | ws_comp | 44.0 x 41.7 um | input followers and pairs matched with dummies, thick-oxide marker round the natives | trip charge on INP: under 0.0002 fC against 0.09 fC |
 
 ## Layout of the repository

@@ -35,7 +35,8 @@ flat-panel X-ray detector with dual-gain active pixel sensors and column-paralle
 circuits", section IV.C, called the reference design below). We discharge a capacitor with one
 current instead. RAMP falls at I_R / C_TOT, where C_TOT is the output capacitor C_O, about 1 pF
 of wire, and the bank load C_L = 20 pF x load. The whole block, with its two columns, draws
-0.110 mW from the analog supply at tt (extracted IP, CI run of commit ce8186f).
+0.109 mW from the analog supply at tt while running and 55.3 uW in idle (extracted IP, CI
+run of commit 79f9f13).
 
 A current into a capacitor is linear as long as the sink holds its current to the end of the
 ramp and the capacitance on RAMP changes neither with the voltage nor with the image. The
@@ -62,8 +63,14 @@ loads, for these reasons:
 - C_CAL follows the MIM corner.
 
 K is lowest at ss_hot, load 1.3, and highest at ff_cold, load 0.7 (0.31 and 0.89 on the
-extracted IP, CI run of commit ce8186f). As in the reference design (section IV.C), a
+extracted IP, CI run of commit 79f9f13). As in the reference design (section IV.C), a
 single-stage OTA keeps the loop first order, with C_CAL as its only integrator.
+
+The OTA's gm mismatch moves K by 6 to 8% a sigma. With ten fixed-seed mismatch samples the
+ratio's mean +- 3 sigma reads 0.626 to 0.747 at ss_hot, load 1.3, and -0.096 to 0.318 at
+ff_cold, load 0.7 (loop bench, extracted IP, CI run of commit 79f9f13). The slow end has only
+0.003 to spare against 0.75, and an IBIAS 1% low would take it past (doc/notes/loop-ratio-mismatch.md),
+so IBIAS must be trimmed or held to better than 1%.
 
 VTOP is set again by S_RST in every 256-clock reset, so holding the ramp end holds the slope
 too. The sink runs through the reset, so RAMP settles 2.5 to 4.3 mV below VTOP (I_R times the
@@ -90,8 +97,8 @@ C_CAL, so a large C_CAL keeps that term small. With the 4 uA OTA and 256-clock p
 puts K inside the stability window at every corner, with room for the OTA's gm mismatch at
 ss_hot. C_CAL is returned to VDDA, as R_S is, so VCTRL and the source of the V-to-I device
 follow the supply together. The V-to-I device's V_SD still takes a supply step whole, and a
-10 mV step of VDDA after calibration moves the next ramp end by at most 0.135 mV (supply
-bench, ff_cold, load 0.7, extracted IP, CI run of commit ce8186f, against a project row of
+10 mV step of VDDA after calibration moves the next ramp end by at most 0.128 mV (supply
+bench, ff_cold, load 1.3, extracted IP, CI run of commit 79f9f13, against a project row of
 0.25 mV).
 
 ### OTA and switches
@@ -154,7 +161,7 @@ so the booster never leaves its operating point. The ramp therefore starts at fu
 S_RST opens, four clocks before counting starts, and the first codes carry no turn-on
 transient. The sink holds its current down to about 0.25 V, below the 0.45 V end of the INL
 window and the 0.4 V target, and its output resistance from 1.35 to 0.45 V is at least
-3.6 GOhm (ss_hot, load 1.3, extracted IP, CI run of commit ce8186f).
+3.6 GOhm (ss_hot, load 1.3, extracted IP, CI run of commit 79f9f13).
 Its booster's noise reaches RAMP only through the main devices' output conductance.
 
 ### Comparator
@@ -191,14 +198,32 @@ the even column and 12'hFFF for the odd one.
 ### Real-number model
 
 Records too long for transistors use a real-number SystemVerilog model (model/), which runs in
-Icarus with ws_ctrl itself. The ramp falls at I_R(VCTRL, RAMP) / C_TOT(RAMP), the OTA charges
-the C_CAL node with its tabulated output current during calibration, S_CAL leaves its
-tabulated charge, and each comparator follows RAMP after its tabulated delay. Every table
-comes from block runs that the model and match benches make at their own corner, through the
-extracted IP, and none is committed. The model's calibrated ramp end stays within 0.05 mV of
-the transistors' at every corner (match bench, load 1.0), and the model needs 7 to 8
-calibration phases from a discharged C_CAL against 16 allowed (CI run of commit ce8186f).
-model/README.md gives the equations and the table that each block run makes.
+Icarus with ws_ctrl itself. The ramp falls at I_R(VCTRL, RAMP) / C_TOT(RAMP), S_CAL leaves its
+tabulated charge, and each comparator follows RAMP after its tabulated delay. The OTA charges
+the C_CAL node with a share f of its tabulated current at once and the rest through a lag of
+time constant tau, because the mirror half of its output waits on the mirror node's large NMOS
+gate. f (0.34 to 0.37) and tau (0.68 to 0.86 us) are fitted at each corner to a 20 mV step of
+the extracted OTA. While S_CAL is open, VCTRL moves with the leakage of its node, tabulated
+from operating points in the idle state. Every table comes from block runs that the model and
+match benches make at their own corner, through the extracted IP, and none is committed.
+
+The match bench holds the model against transistor runs of its own corner (CI run of commit
+79f9f13, five corners):
+
+| figure | loads | model less transistors | limit |
+|---|---|---|---|
+| calibrated ramp end | 1.0 | 0.001 to 0.011 mV | 1 mV |
+| error ratio 1 - K after a +20 mV step | 0.7, 1.3 | -0.017 to -0.006 | 0.05 |
+| locked VCTRL | 0.7, 1.3 | 0.13 to 0.24 mV | 5 mV |
+| phases from a discharged C_CAL into the 8 mV band | 0.7, 1.3 | -1 to 1 | 1 phase |
+
+The model bench reads the model's open-loop ramp against one transistor frame at the same
+VCTRL (0.42 to 1.05 mV, against 2 mV), and the model needs 6 to 8 calibration phases from a
+discharged C_CAL against 16 allowed. Before the OTA's lag was modelled, the model's K was 1.4
+times the transistors' and it overshot at ff_cold. The model's VCTRL drift over 10 ms of idle
+(+0.02 mV at tt) is about two thirds of the idle bench's (+0.03 mV), because its operating
+points miss about 0.5 pA that the transient of the whole IP puts onto C_CAL. model/README.md
+gives the equations and the block run behind each table.
 
 ## Ports
 
@@ -212,6 +237,7 @@ Analog ports of ws_top:
 | IBIAS | input | reference current, 1 uA into the block, taken by a diode to VSSA |
 | VIN0, VIN1 | input | column inputs, even and odd, 0.4 to 1.4 V |
 | PHI_RST, PHI_RAMP, PHI_SMP, PHI_CAL | input | phases from ws_ctrl, high within 0.18 V of VDDA |
+| PHI_IDLE | input | from ws_ctrl, high in idle: OTA tail and column supply off |
 | RAMP | output | the ramp, loaded by the bank |
 | CMP0, CMP1 | output | comparator outputs, high while RAMP is above VIN0 or VIN1 |
 
@@ -222,8 +248,10 @@ Logic ports of ws_ctrl:
 | clk | input | 180 MHz conversion clock |
 | rst_n | input | asynchronous reset, active low, synchronised inside |
 | acq | input | runs the acquisition schedule after a reset, tied to the power-on reset |
+| enable | input | low: idle after the current frame; high when left unconnected |
 | cmp[1:0] | input | CMP1 and CMP0 |
 | phi_rst, phi_ramp, phi_smp, phi_cal | output | phases to PHI_RST, PHI_RAMP, PHI_SMP and PHI_CAL |
+| phi_idle | output | to PHI_IDLE, high from the end of the last frame until the wake phase |
 | code0[11:0] | output | even column code, raw Gray |
 | code1[11:0] | output | odd column code, raw Gray |
 | code_valid | output | high for one clock when new codes are registered |
@@ -237,7 +265,7 @@ to 0.18 V, and no level shifter is needed in either direction:
 - The phases enter ws_switch through its own inverters on VDDA. With the phases high 0.18 V
   below VDDA every switch is still driven to within 0.8 mV of its rail, and the input
   inverters draw at most 1.26 uA more from VDDA (phase_levels bench, ff_hot, extracted, CI
-  run of commit ce8186f, against a project row of 5 uA).
+  run of commit 79f9f13, against a project row of 5 uA).
 - CMP0 and CMP1 leave ws_comp at VDDA levels and enter ws_ctrl's synchronisers. No bench
   simulates that crossing, because the standard cells are in no transistor bench; a CMOS input
   0.18 V off its own supply still switches and leaks as ws_switch's inverters do.
@@ -299,58 +327,97 @@ leaves reset, because the chip ties acq to its power-on reset and it falls as rs
 clock must therefore run for four cycles while rst_n is low. A reset with acq low keeps the
 lock.
 
+### Idle
+
+The chip stops conversions for milliseconds during an exposure and between frames. When
+enable is low at the end of a frame, ws_ctrl finishes the calibration phase and its gap and
+then idles:
+
+| phase | clocks | what happens |
+|---|---|---|
+| idle | while enable is low | S_RST closed (RAMP at VTOP), sink steered into VDDA, S_SMP and S_CAL open, S_PARK holds OTA_OUT on VCTRL, PHI_IDLE high |
+| wake | 256 | the same switch levels with PHI_IDLE low: the OTA's tail and the columns are back on |
+| reset | 256 | a normal frame follows, on the held lock, with no acquisition |
+
+ws_idle gates the OTA's tail bias (a transmission gate from VBP and a pull-up to VDDA, so
+ws_ota is unchanged) and the columns' supply VDDA_CMP (16 PMOS header fingers). ws_vi, the
+sink's mirror, the bias and the park follower stay on, because switching ws_vi or VBC off
+would leave tens of picofarads on IIN and VBC to recharge in longer than a reset. The header
+drops 1.4 to 2.3 mV with the two columns running, and the OTA's tail and VDDA_CMP are back
+within 1 mV at most 60 clocks after PHI_IDLE falls (ws_idle's own configuration, extracted, CI
+run of commit 79f9f13).
+
+The only switch on VCTRL is S_CAL, and in idle it has just the park follower's offset (1.6 to
+2.1 mV) across it, because S_PARK stays closed. The idle bench reads VCTRL moving by 0.02 to
+0.04 mV over 10 ms of idle (doc/notes/idle-switch-voltages.md), and the first ramp end after
+it 0.08 to 0.26 mV off the target at ff_hot and ss_hot, loads 0.7 and 1.3, already within
+1 mV of the lock. Idle analog power is 55.3 uW at tt against 109 uW running (idle bench,
+extracted IP, CI run of commit 79f9f13); at ff_hot it is 60 to 65 uW, which no row judges.
+
 ## Characteristics
 
 Each row is one row of the specification or of the project's configuration, taken from
 `spec/values.csv` of a sign-off run by `make datasheet` (doc/datasheet/plots.py). Noise is an
-estimate from .noise, since ngspice has no periodic noise analysis. The model rows (calibration
-phases on the model, model against transistors, and the DNL stretch row) come from the model
-bench, the logic rows from the logic bench and the reset test in Icarus, and the slack rows
-from the OpenROAD flow of ws_ctrl. The table below is that of the sign-off run in `.ci/run` on
-a clean clone of commit ce8186f (2026-12-23).
+estimate from .noise, since ngspice has no periodic noise analysis. The model rows come from
+the model bench (calibration phases, the DNL stretch row, and the table check against one
+transistor frame) and the match bench (model against transistors), the logic rows from the
+logic bench and the reset test in Icarus, and the slack rows from the OpenROAD flow of ws_ctrl.
+The table below is that of the sign-off run in `.ci/run` on a clean clone of commit 79f9f13
+(2026-12-24).
 
 <!-- characteristics: written by doc/datasheet/plots.py -->
 
 Written by doc/datasheet/plots.py from `build/signoff/whiteslope` (signoff run, commit
-ce8186f), which cover the corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Min and max are over
+79f9f13), which cover the corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Min and max are over
 every figure of the row in these runs. Typ is the tt figure, or the range of the tt figures
 where there are several (loads, or the two bounds of a mismatch statistic). A row with no
 figure in these runs reads not run, and its conditions are those it is meant for. The top,
-calib, loop, noise, inl, inl_bright, bank, acquire, window and supply benches simulate ws_bias,
-ws_ccal, ws_comp, ws_cout, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from their extracted
-layouts. The ota bench simulates ws_ota from its extracted layouts. The charge bench simulates
-ws_bias, ws_ccal, ws_cout, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from their extracted
-layouts. The park bench simulates ws_bias, ws_ccal, ws_ota, ws_park and ws_switch from their
-extracted layouts. The sink bench simulates ws_bias, ws_cout, ws_park, ws_sink, ws_switch and
-ws_vi from their extracted layouts. The booster bench simulates ws_bias, ws_sink and ws_switch
-from their extracted layouts. The phase_levels bench simulates ws_switch from its extracted
-layouts. The comp and comp_cv benches simulate ws_comp from its extracted layouts.
+idle, calib, loop, noise, inl, inl_bright, bank, acquire, window and supply benches simulate
+ws_bias, ws_ccal, ws_comp, ws_cout, ws_idle, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from
+their extracted layouts. The ota bench simulates ws_ota from its extracted layouts. The charge
+bench simulates ws_bias, ws_ccal, ws_cout, ws_idle, ws_ota, ws_park, ws_sink, ws_switch and
+ws_vi from their extracted layouts. The park bench simulates ws_bias, ws_ccal, ws_ota, ws_park
+and ws_switch from their extracted layouts. The sink bench simulates ws_bias, ws_cout, ws_park,
+ws_sink, ws_switch and ws_vi from their extracted layouts. The booster bench simulates ws_bias,
+ws_sink and ws_switch from their extracted layouts. The phase_levels bench simulates ws_switch
+from its extracted layouts. The comp and comp_cv benches simulate ws_comp from its extracted
+layouts.
 
 | characteristic | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Ramp end less target, whole circuit and logic | tt | 0.2728 | 0.2728 | 0.2728 | mV | -8 to 8 | extracted | top |
-| Ramp end less target, whole circuit and logic | all 5 corners | -0.0535 | 0.2728 | 0.9488 | mV | -8 to 8 | extracted | top |
-| Code span of two inputs 0.8 V apart, even column | all 5 corners | 3289 | 3295 | 3298 | codes | 3211 to 3343 | extracted | top |
-| Code span of two inputs 0.8 V apart, odd column | all 5 corners | 3293 | 3296 | 3299 | codes | 3211 to 3343 | extracted | top |
-| Analog supply power, two columns | tt | 0.1099 | 0.1099 | 0.1099 | mW | at most 0.25 | extracted | top |
-| Ramp end less target after calibration, core | all 5 corners, load 0.7, 1, 1.3 | -0.068 | 0.0343 to 0.0627 | 0.3047 | mV | -8 to 8 | extracted | calib |
-| Ramp end less target after calibration, core, mismatch | all 5 corners, load 0.7, 1.3, mean +- 3 sigma of 10 samples | -0.3989 | -0.2727 to 0.4433 | 0.6368 | mV | -8 to 8 | extracted | calib |
-| Error ratio over one calibration phase | all 5 corners, load 0.7, 1.3 | 0.1145 | 0.4323 to 0.4766 | 0.6879 |  | -0.5 to 0.75 | extracted | loop |
-| Ramp-end noise, estimate from .noise | all 5 corners, load 0.7, 1.3 | 49.34 | 59.69 to 63.83 | 77.48 | uV rms | at most 100 | extracted | noise |
-| Ramp INL against a best-fit line, dark frame | all 5 corners, load 0.7, 1.3 | 0.0901 | 0.1287 to 0.1405 | 0.2277 | mV | at most 0.98 | extracted | inl |
-| Ramp INL against a best-fit line, flat bright frame | all 5 corners, load 0.7, 1.3 | 0.0959 | 0.1332 to 0.1446 | 0.2334 | mV | at most 0.98 | extracted | inl_bright |
-| Dark-column code shift in a half-bright frame | all 5 corners, load 0.7 | 0 | 0 | 0 | LSB | -0.5 to 0.5 | extracted | bank |
-| Ramp end after acquisition from a discharged C_CAL | all 5 corners, load 0.7, 1.3 | -0.1443 | -0.0046 to 0.0034 | 0.1657 | mV | -8 to 8 | extracted | acquire |
+| Ramp end less target, whole circuit and logic | tt | 0.2751 | 0.2751 | 0.2751 | mV | -8 to 8 | extracted | top |
+| Ramp end less target, whole circuit and logic | all 5 corners | -0.0536 | 0.2751 | 0.9461 | mV | -8 to 8 | extracted | top |
+| Code span of two inputs 0.8 V apart, even column | all 5 corners | 3288 | 3295 | 3298 | codes | 3211 to 3343 | extracted | top |
+| Code span of two inputs 0.8 V apart, odd column | all 5 corners | 3290 | 3297 | 3300 | codes | 3211 to 3343 | extracted | top |
+| Analog supply power, two columns | tt | 0.1092 | 0.1092 | 0.1092 | mW | at most 0.25 | extracted | top |
+| Analog supply power in idle, two columns | tt | 55.27 | 55.27 | 55.27 | uW | at most 60 | extracted | idle |
+| First ramp end after 10 ms of idle, less target | ss_hot, ff_hot, load 0.7, 1.3 | 0.0828 | no tt run | 0.2629 | mV | -8 to 8 | extracted | idle |
+| Phases after idle until the ramp end is within 1 mV of the lock | ss_hot, ff_hot, load 0.7, 1.3 | 0 | no tt run | 0 | phases | at most 3 | extracted | idle |
+| Bias lines and column supply at the first reset after idle | ss_cold, ff_hot, load 1.3 | 0.1503 | no tt run | 0.1758 | mV | -1 to 1 | extracted | idle |
+| Ramp end less target after calibration, core | all 5 corners, load 0.7, 1, 1.3 | -0.0787 | 0.0343 to 0.062 | 0.3044 | mV | -8 to 8 | extracted | calib |
+| Ramp end less target after calibration, core, mismatch | all 5 corners, load 0.7, 1.3, mean +- 3 sigma of 10 samples | -0.8124 | -0.6921 to 0.7075 | 0.8563 | mV | -8 to 8 | extracted | calib |
+| Error ratio over one calibration phase | all 5 corners, load 0.7, 1.3 | 0.1146 | 0.4323 to 0.4765 | 0.6879 |  | -0.5 to 0.75 | extracted | loop |
+| Error ratio over one calibration phase, mismatch, least loop gain | ss_hot, load 1.3, mean +- 3 sigma of 10 samples | 0.6263 | no tt run | 0.747 |  | -0.5 to 0.75 | extracted | loop |
+| Error ratio over one calibration phase, mismatch, most loop gain | ff_cold, load 0.7, mean +- 3 sigma of 10 samples | -0.0964 | no tt run | 0.3178 |  | -0.5 to 0.75 | extracted | loop |
+| Ramp-end noise, estimate from .noise | all 5 corners, load 0.7, 1.3 | 49.34 | 59.68 to 63.83 | 77.47 | uV rms | at most 100 | extracted | noise |
+| Ramp INL against a best-fit line, dark frame | all 5 corners, load 0.7, 1.3 | 0.0919 | 0.1191 to 0.1298 | 0.2297 | mV | at most 0.98 | extracted | inl |
+| Ramp INL against a best-fit line, flat bright frame | all 5 corners, load 0.7, 1.3 | 0.0962 | 0.1274 to 0.1381 | 0.2336 | mV | at most 0.98 | extracted | inl_bright |
+| Dark-column code shift in a half-bright frame | all 5 corners, load 0.7 | -0.001 | -0.001 | 0 | LSB | -0.5 to 0.5 | extracted | bank |
+| Ramp end after acquisition from a discharged C_CAL | all 5 corners, load 0.7, 1.3 | -0.1434 | -0.0045 to 0.0034 | 0.1657 | mV | -8 to 8 | extracted | acquire |
 | Phases until the ramp end stays in the band, transistors | all 5 corners, load 0.7, 1.3 | 6 | 6 to 7 | 7 | phases | at most 16 | extracted | acquire |
-| Phases until the ramp end stays in the band, model | all 5 corners | 7 | 7 | 8 | phases | at most 16 | model | model |
-| Calibrated ramp end, model against transistors | all 5 corners | 0.0008 | 0.0008 | 0.0471 | mV | at most 1 | model and transistors | match |
-| DNL over all 4096 codes | all 5 corners | 0.03649 | 0.04065 | 0.05162 | LSB | at most 0.5 (stretch) | model | model |
+| Phases until the ramp end stays in the band, model | all 5 corners | 6 | 7 | 8 | phases | at most 16 | model, and one transistor frame for the table check | model |
+| Calibrated ramp end, model against transistors | all 5 corners | 0.0012 | 0.0012 | 0.0109 | mV | at most 1 | model and transistors | match |
+| Error ratio after a step, model less transistors | all 5 corners | -0.0167 | -0.0093 | -0.0063 |  | -0.05 to 0.05 | model and transistors | match |
+| Locked VCTRL, model less transistors | all 5 corners | 0.128 | 0.168 | 0.242 | mV | -5 to 5 | model and transistors | match |
+| Phases into the band, model less transistors | all 5 corners | -1 | 1 | 1 | phases | -1 to 1 | model and transistors | match |
+| Open-loop ramp, transistors against the model's tables | all 5 corners | 0.4156 | 0.6055 | 1.045 | mV | at most 2 | model, and one transistor frame for the table check | model |
+| DNL over all 4096 codes | all 5 corners | 0.03654 | 0.04064 | 0.0516 | LSB | at most 0.5 (stretch) | model, and one transistor frame for the table check | model |
 | Locked VCTRL inside the OTA's 52 dB range, margin | all 5 corners, load 0.7, 1.3 | 0.1369 | 0.3993 to 0.425 | 0.4926 | V | at least 0.1 | extracted | window |
 | OTA sign (1: sinks while the held ramp is above the target) | all 5 corners | 1 | 1 | 1 |  | 1 | extracted | ota |
-| Ramp-end shift for a 10 mV VDDA step after calibration | all 5 corners, load 0.7, 1.3 | -0.1268 | 0.1175 to 0.1217 | 0.135 | mV | -0.25 to 0.25 | extracted | supply |
-| DNL of the first 512 codes, transistors | all 5 corners, load 0.7, 1.3 | 0.00385 | 0.00398 to 0.00417 | 0.0044 | LSB | -0.5 to 0.5 | extracted | inl |
-| Charge moved onto C_CAL by S_CAL | all 5 corners | 0.1509 | 0.1537 | 0.2124 | fC | at most 4 | extracted | charge |
-| Charge moved onto C_CAL by S_CAL, mismatch | ss_cold, ff_hot, mean +- 3 sigma of 10 samples | 0.004021 | no tt run | 0.4423 | fC | at most 4 | extracted | charge |
+| Ramp-end shift for a 10 mV VDDA step after calibration | all 5 corners, load 0.7, 1.3 | -0.1215 | -0.1215 to 0.1176 | 0.1283 | mV | -0.25 to 0.25 | extracted | supply |
+| DNL of the first 512 codes, transistors | all 5 corners, load 0.7, 1.3 | 0.00388 | 0.00402 to 0.0042 | 0.00443 | LSB | -0.5 to 0.5 | extracted | inl |
+| Charge moved onto C_CAL by S_CAL | all 5 corners | 0.1509 | 0.1537 | 0.2132 | fC | at most 4 | extracted | charge |
+| Charge moved onto C_CAL by S_CAL, mismatch | ss_cold, ff_hot, mean +- 3 sigma of 10 samples | -0.2008 | no tt run | 0.7082 | fC | at most 4 | extracted | charge |
 | Park follower, VPARK less VCTRL | all 5 corners | 1.623 | 1.623 | 2.062 | mV | at most 3 | extracted | park |
 | Park follower phase margin | all 5 corners | 59.91 | 61.82 | 63.44 | deg | at least 45 | extracted | park |
 | Sink output resistance, 1.35 to 0.45 V | all 5 corners, load 0.7, 1.3 | 3.61 | 12.4 to 18.17 | 26.12 | GOhm | at least 1 | extracted | sink |
@@ -364,8 +431,8 @@ layouts. The comp and comp_cv benches simulate ws_comp from its extracted layout
 | Charge of a bright column less a dark one | all 5 corners | 1.943e-05 | 2.564e-05 | 4.907e-05 | fC | -0.47 to 0.47 | extracted | comp_cv |
 | Logic bench failures | tt | 0 | 0 | 0 |  | at most 0 | logic, Icarus | logic |
 | Unknown outputs after reset | tt | 0 | 0 | 0 |  | at most 0 | logic, Icarus | reset |
-| Setup slack, slow and fast corners, 5% derate | tt | 0.286 | 0.286 | 0.286 | ns | at least 0 | routed logic, OpenROAD | flow |
-| Hold slack, slow and fast corners, 5% derate | tt | 0.112 | 0.112 | 0.112 | ns | at least 0 | routed logic, OpenROAD | flow |
+| Setup slack, slow and fast corners, 5% derate | tt | 0.334 | 0.334 | 0.334 | ns | at least 0 | routed logic, OpenROAD | flow |
+| Hold slack, slow and fast corners, 5% derate | tt | 0.105 | 0.105 | 0.105 | ns | at least 0 | routed logic, OpenROAD | flow |
 | Route violations and unrouted nets | tt | 0 | 0 | 0 |  | at most 0 | routed logic, OpenROAD | flow |
 
 <!-- end of characteristics -->
@@ -379,9 +446,9 @@ layouts. The comp and comp_cv benches simulate ws_comp from its extracted layout
 *Figure 1. Ramp of the inl bench (top) and its deviation from the least-squares line between
 1.35 and 0.45 V (bottom), as meas/inl.py fits it. Dashed lines are the heavier load. Source:
 extracted netlists, at tt, ss_cold, ss_hot, ff_cold, ff_hot, load 0.7, 1.3, from the signoff
-run folder `build/signoff/whiteslope`, commit ce8186f. The inl bench simulates ws_bias,
-ws_ccal, ws_comp, ws_cout, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from their extracted
-layouts.*
+run folder `build/signoff/whiteslope`, commit 79f9f13. The inl bench simulates ws_bias,
+ws_ccal, ws_comp, ws_cout, ws_idle, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from their
+extracted layouts.*
 
 ![Lock from a discharged C_CAL](datasheet/lock.png)
 
@@ -389,23 +456,24 @@ layouts.*
 the seven acquisition phases and the normal ones (acquire bench, points). The band is 8 mV.
 Dashed lines are the model bench's record. Source: extracted netlists and the model, at tt,
 ss_cold, ss_hot, ff_cold, ff_hot, load 0.7, 1.3, from the signoff run folder
-`build/signoff/whiteslope`, commit ce8186f. The acquire bench simulates ws_bias, ws_ccal,
-ws_comp, ws_cout, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from their extracted layouts.*
+`build/signoff/whiteslope`, commit 79f9f13. The acquire bench simulates ws_bias, ws_ccal,
+ws_comp, ws_cout, ws_idle, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from their extracted
+layouts.*
 
 ![Ramp-end noise terms](datasheet/noise.png)
 
 *Figure 3. Ramp-end noise estimated from .noise by meas/noise.py: the ramp's own term with the
 reset kT/C, the OTA charge sampled onto C_CAL, and their total, with the loop gain K of each
 run. Source: extracted netlists, at tt, ss_cold, ss_hot, ff_cold, ff_hot, load 0.7, 1.3, from
-the signoff run folder `build/signoff/whiteslope`, commit ce8186f. The noise bench simulates
-ws_bias, ws_ccal, ws_comp, ws_cout, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from their
-extracted layouts.*
+the signoff run folder `build/signoff/whiteslope`, commit 79f9f13. The noise bench simulates
+ws_bias, ws_ccal, ws_comp, ws_cout, ws_idle, ws_ota, ws_park, ws_sink, ws_switch and ws_vi from
+their extracted layouts.*
 
 ![Drawn blocks](datasheet/core.png)
 
 *Figure 4. The drawn blocks: ws_switch, ws_ccal, ws_sink, ws_ota, ws_vi, ws_cout, ws_comp,
-ws_bias and ws_park, each by its own Magic script and rendered by layout/render.py (pictures of
-commit 151d914), not to one scale.*
+ws_bias, ws_park and ws_idle, each by its own Magic script and rendered by layout/render.py
+(pictures of commit dd0ba68), not to one scale.*
 
 <!-- end of figures -->
 
@@ -425,6 +493,7 @@ extracted netlist in every sign-off run, the two ws_comp columns included.
 | ws_ccal | 306 x 301 um | 104 stacked capm and cap2m units, VCTRL on the shielded middle plate |
 | ws_cout | 245 x 114 um | 32 stacked units, RAMP on the middle plate between VSSA sheets |
 | ws_comp | 44.0 x 41.7 um | matched followers and pairs with dummies, natives in one thick-oxide island |
+| ws_idle | 26.1 x 15.9 um | the 16 header fingers in one row beside the inverters and the tail-gate switches |
 
 ## Open items
 
@@ -434,4 +503,11 @@ extracted netlist in every sign-off run, the two ws_comp columns included.
   contain.
 - No bench simulates the comparator outputs entering ws_ctrl's standard cells, which are in no
   transistor bench.
-- `signoff/pending` lists every open row; it is empty at commit ce8186f.
+- The loop ratio with mismatch at ss_hot, load 1.3 meets 0.75 by 0.003; IBIAS must be held
+  to better than 1%. A tail share of the OTA that follows temperature would widen the margin.
+- Idle power at ff_hot is 60 to 65 uW; the 60 uW row is judged at tt, as the power row is.
+- No bench times the comparators in the first frame after idle; the idle bench's row on the
+  bias lines and the columns' supply at the first reset stands in for it.
+- The model's VCTRL drift in idle is about two thirds of the transistors' at tt and an eighth
+  at ff_hot, where the lock sits near the zero of the leakage table.
+- `signoff/pending` lists every open row; it is empty at commit 79f9f13.
