@@ -123,7 +123,7 @@ make layout     # draws every leaf cell in Magic into build/layout
 make test       # pytest, the logic test, then signoff run on every configuration, side by side
 make crossings  # each block's shortest bench beyond the locked corners, outside CI
 make flow       # ws_ctrl through the stock OpenROAD flow in build/flow, timed at slow and fast
-make model-records  # the model's long records at tt into doc/model-records.md, outside CI
+make model-records  # the model's long records at tt, ss_hot and ff_cold into doc/model-records.md, outside CI
 make datasheet  # the datasheet's table and curves from a signoff run folder (RUN=...)
 ```
 
