@@ -16,6 +16,7 @@ The figures below were measured on this machine's 8 cores with `/usr/bin/time -v
 | ce8186f, sink bench at 10 mV steps | 2145 s (35.8 min) | 10117 s (168.6 min) | 170 s | 1092 s | 1029 s |
 | 716fbee, idle mode, loop mismatch rows, model comparisons in the model bench | 3808 s (63.5 min) | 15734 s (262.2 min) | 246 s | 1625 s | 2135 s, failed |
 | 79f9f13, model comparisons in the match bench | 3184 s (53.1 min) | 16502 s (275.0 min) | 256 s | 1997 s | 1128 s |
+| 0c15978, documents after 79f9f13, `make model-records` beside it for the first 22 minutes | 2943 s (49.0 min) | 16066 s (267.8 min) | 249 s | 1798 s | 1087 s |
 
 The run of ce8186f took 24% more CPU time and 26% more wall time than the landed commit
 before it. The CI machine took 3953 s for that landed commit, 2.3 times this machine's wall,
